@@ -1,0 +1,110 @@
+Calibration detector testbench
+.include ../../netlist/lna_bias.spice
+.include ../../netlist/cal_detector.spice
+
+.param f_tone=8.2e9 a_tone=70m
+
+* Supplies, ramped so the npn devices start
+vcc vcc 0 dc {vdd} pwl(0 0 2n {vdd})
+vlogic vdd_logic 0 dc {vdd_logic} pwl(0 0 2n {vdd_logic})
+vmeter vcc vcc_det 0
+iref vcc iref dc 100u pwl(0 0 2n 100u)
+xbias iref vb_in vcas vb_sink vb_det vcc 0 lna_bias
+
+* Tone envelope: off, -30 dBm swing, 1 dB and 3 dB lower, then back up
+vamp amp 0 dc 0 pwl(0 0 60n 0 60.2n {a_tone} 160n {a_tone} 160.2n {a_tone*0.891251}
++ 260n {a_tone*0.891251} 260.2n {a_tone*0.707946} 360n {a_tone*0.707946} 360.2n {a_tone} 460n {a_tone})
+
+* Tank stand-in, 80 ohm at resonance and biased at vcc
+btone emf 0 v = v(vcc) + v(amp)*sin(2*pi*f_tone*time)
+vac emf src dc 0 ac 1
+rtank src tank 80
+
+* Detector, with the sample-and-hold switch and comparator gate on env
+xdut tank env vb_sink vb_det vcc_det 0 cal_detector
+xcload env 0 cap_cmim w=3.6u l=3.6u
+xmload vdd_logic env vdd_logic vdd_logic sg13_lv_pmos w=4u l=2.5u ng=1
+
+.control
+save env tank src amp vmeter#branch xdut.pre_in xdut.pre_out xdut.rect_base
+
+* Small-signal gains and tank loading at 8.2 GHz
+ac lin 1 8.2e9 8.2e9
+let tap_db = db(v(xdut.pre_in)/v(tank))
+let preamp_gain_db = db(v(xdut.pre_out)/v(xdut.pre_in))
+let tank_to_rectifier_db = db(v(xdut.rect_base)/v(tank))
+let y_load = (v(src)-v(tank))/(80*v(tank))
+let tank_load_ff = imag(y_load)/(2*pi*8.2e9)*1e15
+let tank_load_kohm = 1/real(y_load)/1000
+print tap_db preamp_gain_db tank_to_rectifier_db tank_load_ff tank_load_kohm
+ac lin 1 4.4e9 4.4e9
+let preamp_gain_low_db = db(v(xdut.pre_out)/v(xdut.pre_in))
+let tank_to_rectifier_low_db = db(v(xdut.rect_base)/v(tank))
+print preamp_gain_low_db tank_to_rectifier_low_db
+
+* Run the envelope steps at each band centre
+foreach tone 8.2e9 4.4e9
+  if $tone = 8.2e9
+    set suffix = ""
+  else
+    set suffix = "_low"
+  end
+  alterparam f_tone = $tone
+  reset
+  tran 4p 460n 0 4p
+
+  * Average env at the end of each step
+  meas tran idle avg v(env) from=50n to=58n
+  meas tran env_on avg v(env) from=150n to=158n
+  meas tran down1 avg v(env) from=250n to=258n
+  meas tran down3 avg v(env) from=350n to=358n
+  meas tran back avg v(env) from=450n to=458n
+  meas tran ripple pp v(env) from=150n to=158n
+  meas tran swing pp v(tank) from=150n to=158n
+  let ripple_mv = ripple*1000
+  let swing_mv = swing/2*1000
+  let slope = (env_on - down1)*1000
+  let slope3 = (env_on - down3)*1000/3
+  echo "env_idle_v{$suffix} = $&idle"
+  echo "env_tone_v{$suffix} = $&env_on"
+  echo "env_1db_v{$suffix} = $&down1"
+  echo "env_3db_v{$suffix} = $&down3"
+  echo "env_ripple_mv{$suffix} = $&ripple_mv"
+  echo "tank_swing_mv{$suffix} = $&swing_mv"
+  echo "slope_mv_per_db{$suffix} = $&slope"
+  echo "slope_3db_mv_per_db{$suffix} = $&slope3"
+
+  * Settle to 1 mV after each step
+  let starts = vector(4)
+  let starts[0] = 60.2n
+  let starts[1] = 160.2n
+  let starts[2] = 260.2n
+  let starts[3] = 360.2n
+  let finals = vector(4)
+  let finals[0] = env_on
+  let finals[1] = down1
+  let finals[2] = down3
+  let finals[3] = back
+  let settle = vector(4)
+  let step = 0
+  while step < 4
+    let window = (time ge starts[step]) * (time le starts[step] + 98n)
+    let outside = (abs(v(env) - finals[step]) gt 1m) * window
+    let settle[step] = (vecmax(time*outside) - starts[step])*1e9
+    let step = step + 1
+  end
+  let settle_on = settle[0]
+  let settle_steps = vecmax(settle[1,3])
+  echo "settle_tone_on_ns{$suffix} = $&settle_on"
+  echo "settle_ns{$suffix} = $&settle_steps"
+
+  * Detector current from vcc, idle and with the tone
+  meas tran icc_idle avg vmeter#branch from=50n to=58n
+  meas tran icc_tone avg vmeter#branch from=150n to=158n
+  let idle_ma = icc_idle*1000
+  let tone_ma = icc_tone*1000
+  echo "icc_idle_ma{$suffix} = $&idle_ma"
+  echo "icc_tone_ma{$suffix} = $&tone_ma"
+end
+.endc
+.end

@@ -1,0 +1,44 @@
+* Calibration envelope detector
+.subckt cal_detector tank env vb_sink vb_det vcc gnd
+
+* Tank tap
+* 55 fF in series with the preamp input loads the tank with 16 to 19 fF.
+xctap tank pre_in cap_cmim w=6u l=6u
+
+* Preamp bias
+* The 1.35 pF MIM keeps the tank signal off vb_det, which also biases the rectifier.
+* The 10 kohm rhigh at the base keeps the tap from loading the tank with a resistor.
+xrbias1 vb_det pre_bias gnd rppd w=1u l=0.8u
+xcbias pre_bias gnd cap_cmim w=30u l=30u
+xrbias2 pre_bias pre_in gnd rhigh w=0.5u l=3.2u
+
+* Preamp
+* An Nx=8 sink fixes 800 uA whatever the tone, and the emitter sits near 0.26 V.
+* A single Nx=1 device keeps Cbc, and so the Miller load on the tap, small.
+xqpre pre_out pre_in pre_emit gnd npn13G2 Nx=1
+xqpsink pre_emit vb_sink gnd gnd npn13G2 Nx=8
+xcemit pre_emit gnd cap_cmim w=50u l=50u
+xrload vcc pre_out gnd rppd w=2u l=6u
+
+* Rectifier
+* 10 kohm from vb_det and the 150 fF coupling MIM settle in 1.5 ns.
+xccouple pre_out rect_base cap_cmim w=10u l=10u
+xrbase vb_det rect_base gnd rhigh w=0.5u l=3.2u
+xqrect vcc rect_base rect_emit gnd npn13G2 Nx=1
+xqsink rect_emit vb_sink gnd gnd npn13G2 Nx=1
+xchold rect_emit gnd cap_cmim w=18u l=18u
+
+* Filter
+* 785 ohm and 2 pF, with the rectifier's own source resistance of about
+* 450 ohm, settle a 1 dB step to 1 mV in 8 to 11 ns.
+xrfilter rect_emit env gnd rppd w=1u l=2.9u
+xcfilter env gnd cap_cmim w=36.5u l=36.5u
+
+* Estimated wire loads
+cwire_in pre_in gnd 3f
+cwire_emit pre_emit gnd 5f
+cwire_out pre_out gnd 5f
+cwire_base rect_base gnd 3f
+cwire_rect rect_emit gnd 3f
+cwire_env env gnd 5f
+.ends cal_detector

@@ -1,0 +1,29 @@
+* LNA output buffer
+.subckt lna_buffer in out vb_sink vcc gnd
+
+* Base stopper, about 9 ohm
+* Keeps the follower's output resistance positive where the tank looks
+* inductive. Its noise reaches rf_out almost unscaled, which sets the NF at
+* the band edges, so it is kept this small.
+xrs in b gnd rppd w=20u l=0.4u
+
+* Follower, two Nx=10 at 5 mA
+* rb + re near 7 ohm gives a gain of 0.85 into 50 ohm.
+xqf1 vcc b e gnd npn13G2 Nx=10
+xqf2 vcc b e gnd npn13G2 Nx=10
+
+* Sink, 5 mA: five Nx=10 units on vb_sink
+xqs1 e vb_sink gnd gnd npn13G2 Nx=10
+xqs2 e vb_sink gnd gnd npn13G2 Nx=10
+xqs3 e vb_sink gnd gnd npn13G2 Nx=10
+xqs4 e vb_sink gnd gnd npn13G2 Nx=10
+xqs5 e vb_sink gnd gnd npn13G2 Nx=10
+
+* Output coupling, 7.4 pF
+* Under 7 ohm at 3.25 GHz, and it keeps |S22| at 0.1 GHz low enough for mu
+xcout e out cap_cmim w=70u l=70u
+
+* Estimated wire loads
+cw1 b gnd 3f
+cw2 e gnd 10f
+.ends lna_buffer
