@@ -1,0 +1,50 @@
+* Whole-circuit calibration run, shared by both bands
+* The deck that includes this sets tone_freq, band_level and max_step.
+
+* Device under test
+xdut rf_in rf_out iref band clk rst_n tone_ready busy vcc vdd_logic 0 swallow_tune
+
+* Supplies and reference
+vvcc vcc 0 {vdd}
+vvdd vdd_logic 0 {vdd_logic}
+iiref 0 iref 100u
+
+* Tone from 50 ohm, -30 dBm available
+* The tone starts after busy has risen and tone_ready follows 15 ns later,
+* so the search must hold code 4 until the tone is there.
+vtone tone 0 sin(0 20m {tone_freq} 25n)
+rsource tone rf_in 50
+rload rf_out 0 50
+
+* Clock and controls through their source resistance
+vclk clk_source 0 pulse(0 {vdd_logic} 5n 100p 100p 4.9n 10n)
+rclk clk_source clk 50
+vrst rst_source 0 pwl(0 0 10n 0 10.1n {vdd_logic})
+rrst rst_source rst_n 1k
+vband band_source 0 {band_level*vdd_logic}
+rband band_source band 1k
+vready ready_source 0 pwl(0 0 40n 0 40.1n {vdd_logic})
+rready ready_source tone_ready 1k
+
+.control
+save v(rf_out) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(busy) v(xdut.env) v(xdut.held) v(xdut.compare) i(vvcc) i(vvdd)
+* Relax the tolerances for this long run to hold it under 4 CPU minutes.
+* Trapezoidal steps keep the tone's amplitude, and max_step holds the
+* frequency warping of the method under 1% at the tone.
+option reltol=2e-3 abstol=1e-10 vntol=1e-5 method=trap
+tran 2p 490n 0 $max_step
+let rf_out = v(rf_out)
+let code2 = v(xdut.code2)
+let code1 = v(xdut.code1)
+let code0 = v(xdut.code0)
+let busy = v(busy)
+let env = v(xdut.env)
+let held = v(xdut.held)
+let compare = v(xdut.compare)
+let i_vcc = i(vvcc)
+let i_vdd_logic = i(vvdd)
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+wrdata calibrate.txt rf_out code2 code1 code0 busy env held compare i_vcc i_vdd_logic
+.endc

@@ -1,0 +1,64 @@
+Two-tone IIP3 at 8.2 GHz over the codes near the best
+.include ../netlist/coil.spice
+.include ../netlist/lna_cascode.spice
+.include ../netlist/lna_buffer.spice
+.include ../netlist/lna_bias.spice
+.include ../netlist/lna_capbank.spice
+.include ../netlist/cal_detector.spice
+.include ../netlist/uwb_lna.spice
+
+.param code=4 tone_ac=1 tone_amplitude=0
+
+* Supplies, reference current and control levels
+vcc vcc 0 {vdd}
+vdl vdl 0 {vdd_logic}
+iref vcc iref dc 100u
+vband band 0 {vdd_logic}
+vcode2 code2 0 {vdd_logic*floor(code/4)}
+vcode1 code1 0 {vdd_logic*(floor(code/2)-2*floor(code/4))}
+vcode0 code0 0 {vdd_logic*(code-2*floor(code/2))}
+
+* Two tones from one 50 ohm source, -30 dBm available each
+vlow p1 pmid dc 0 ac {tone_ac} sin(0 {tone_amplitude} 8.15g)
+vhigh pmid 0 dc 0 sin(0 {tone_amplitude} 8.25g)
+rsource p1 rf_in 50
+rload rf_out 0 50
+
+xdut rf_in rf_out tank vb_sink vb_det iref band code2 code1 code0 vcc vdl 0 uwb_lna
+xdet tank env vb_sink vb_det vcc 0 cal_detector
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+
+* Find the gain of every code at the centre tone
+setplot const
+let tone_db = vector(8)
+foreach c 0 1 2 3 4 5 6 7
+  alterparam code=$c
+  reset
+  ac lin 1 8.2e9 8.2e9
+  let const.tone_db[$c] = db(mag(2*v(rf_out)))
+end
+setplot const
+let best_db = vecmax(tone_db)
+
+* Run both tones on every code within 1 dB of the best
+* 5 ns lets the match and the tank settle, and the 20 ns after it hold
+* one whole period of 50 MHz, which every tone and product divides.
+foreach c 0 1 2 3 4 5 6 7
+  if const.tone_db[$c] >= const.best_db - 1
+    alterparam code=$c
+    alterparam tone_ac=0
+    alterparam tone_amplitude=20m
+    reset
+    tran 1p 25n 0 2p
+    let rf_out = v(rf_out)
+    wrdata twotone_c{$c}.txt rf_out
+    alterparam tone_ac=1
+    alterparam tone_amplitude=0
+  end
+end
+.endc
+.end
