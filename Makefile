@@ -1,0 +1,37 @@
+# swallow-tune build
+
+IVERILOG ?= iverilog
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+CORNER ?= tt
+
+.PHONY: all venv test signoff clean sim-%
+
+all: build/peak_search.vvp
+
+# Compile the search for d_cosim (ivlng loads this file)
+build/peak_search.vvp: rtl/peak_search.sv
+	mkdir -p build
+	$(IVERILOG) -g2012 -o $@ $<
+
+# Make the Python environment of the measurement scripts
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+# Run every check of the sign-off
+signoff: all venv
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/uwb_lna.toml
+
+# Run one bench at one corner, e.g. make sim-rf_high CORNER=ss_hot
+sim-%: all venv
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/uwb_lna.toml $* --corner $(CORNER) --samples 0
+
+clean:
+	rm -rf build

@@ -1,0 +1,96 @@
+Sample-and-hold pedestal, droop and kick
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../../netlist/cal_sample_hold.spice
+.include ../../netlist/cal_comparator.spice
+
+.csparam logic_supply = {vdd_logic}
+vlogic vdd_logic 0 {vdd_logic}
+
+* detector stand-in: the rectifier's level through the filter resistor into
+* the 2 pF filter MIM
+* Sample A takes 0.40 V, env then sits 150 mV below held for 410 ns, sample
+* B takes a 30 mV step to 0.37 V, env then sits 30 mV above held for 410 ns,
+* and sample C takes 0.25 V, where the switch's channel charge is largest.
+venv env_source 0 pwl(0 0.40 64n 0.40 64.1n 0.25 474n 0.25 474.1n 0.37
++ 519n 0.37 519.1n 0.40 930n 0.40 930.1n 0.25)
+xrenv env_source env 0 rppd w=1u l=3.8u
+xcenv env 0 cap_cmim w=36.5u l=36.5u
+
+* sample windows A 0-60 ns, B 495-515 ns, C 942-1028 ns, through a
+* standard-cell buffer as in the whole circuit
+vsample sample_source 0 pwl(0 {vdd_logic} 60n {vdd_logic} 60.1n 0
++ 495n 0 495.1n {vdd_logic} 515n {vdd_logic} 515.1n 0
++ 942n 0 942.1n {vdd_logic} 1028n {vdd_logic} 1028.1n 0)
+rsample sample_source sample_in 200
+xbuf_sample sample sample_in vdd_logic 0 sg13g2_buf_1
+
+* compare every 50 ns from 80 ns, 10 ns high, clear of the sample windows
+vcompare compare_source 0 pulse(0 {vdd_logic} 80n 100p 100p 9.9n 50n)
+rcompare compare_source compare_in 200
+xbuf_compare compare compare_in vdd_logic 0 sg13g2_buf_1
+
+xdut env held sample vdd_logic 0 cal_sample_hold
+xcmp env held compare out vdd_logic 0 cal_comparator
+
+* comparator output load: the logic's input buffer
+xbuf_out out_logic out vdd_logic 0 sg13g2_buf_1
+
+.control
+save env held sample compare out
+tran 0.1n 1030n
+
+* sampled error after each window
+meas tran env_a find v(env) at=59.9n
+meas tran held_a find v(held) at=62n
+meas tran env_b find v(env) at=514.9n
+meas tran held_b_open find v(held) at=514.9n
+meas tran held_b find v(held) at=517n
+meas tran env_c find v(env) at=1027.9n
+meas tran held_c find v(held) at=1029.5n
+let pedestal_high_mv = (held_a - env_a) * 1000
+let pedestal_mid_mv = (held_b - env_b) * 1000
+let pedestal_low_mv = (held_c - env_c) * 1000
+let track_error_mv = (held_b_open - env_b) * 1000
+
+* droop over 410 ns with env 150 mV below and then 30 mV above held
+meas tran held_a_end find v(held) at=472n
+meas tran held_b_end find v(held) at=927n
+let droop_down_mv = (held_a_end - held_a) * 1000
+let droop_up_mv = (held_b_end - held_b) * 1000
+
+* worst pedestal plus droop
+let droop_worst = abs(droop_down_mv)
+if abs(droop_up_mv) gt droop_worst
+  let droop_worst = abs(droop_up_mv)
+end
+let pedestal_droop_mv = abs(pedestal_high_mv) + abs(droop_down_mv)
+if abs(pedestal_mid_mv) + abs(droop_up_mv) gt pedestal_droop_mv
+  let pedestal_droop_mv = abs(pedestal_mid_mv) + abs(droop_up_mv)
+end
+if abs(pedestal_low_mv) + droop_worst gt pedestal_droop_mv
+  let pedestal_droop_mv = abs(pedestal_low_mv) + droop_worst
+end
+
+* kick of one compare on each input, and what it leaves on held
+meas tran held_before find v(held) at=129n
+meas tran env_before find v(env) at=129n
+meas tran held_peak max v(held) from=130n to=141n
+meas tran held_dip min v(held) from=130n to=141n
+meas tran env_peak max v(env) from=130n to=141n
+meas tran env_dip min v(env) from=130n to=141n
+meas tran held_after find v(held) at=178n
+let kick_held_mv = (held_peak - held_before) * 1000
+if (held_before - held_dip) gt (held_peak - held_before)
+  let kick_held_mv = (held_dip - held_before) * 1000
+end
+let kick_env_mv = (env_peak - env_before) * 1000
+if (env_before - env_dip) gt (env_peak - env_before)
+  let kick_env_mv = (env_dip - env_before) * 1000
+end
+let kick_residual_mv = (held_after - held_before) * 1000
+
+print pedestal_high_mv pedestal_low_mv pedestal_mid_mv track_error_mv
+print droop_down_mv droop_up_mv pedestal_droop_mv
+print kick_held_mv kick_env_mv kick_residual_mv
+.endc
+.end

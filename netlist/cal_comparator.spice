@@ -1,0 +1,108 @@
+* Calibration comparator
+.subckt cal_comparator inp inn clk out vdd_logic gnd
+
+* clock phases
+* The input switches open one gate after clk rises, and the tail switch
+* turns on two gates later. At the end the reset comes first and the
+* switches close after the slow inverter.
+xmclk_p clkb clk vdd_logic vdd_logic sg13_lv_pmos w=2u l=0.13u ng=1
+xmclk_n clkb clk gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
+xmdel1_p clk_d1 clkb vdd_logic vdd_logic sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmdel1_n clk_d1 clkb gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmlate_p clkb_late clk_d1 vdd_logic vdd_logic sg13_lv_pmos w=4u l=0.13u ng=1
+xmlate_n clkb_late clk_d1 gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1
+
+* slow inverter, about 1.5 ns at typical
+* The switches must stay open until the reset has pulled cs down, or the
+* pair's gate charge spills onto held and lifts it above the hold switch.
+xmdel3_p clk_d3 clkb_late vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=1.5u ng=1
+xmdel3_n clk_d3 clkb_late gnd gnd sg13_lv_nmos w=0.3u l=1.5u ng=1
+xcdel3 clk_d3 gnd cap_cmim w=5u l=5u
+
+* switch gate, NOR of clk and its late copy
+xmiso_p1 iso_mid clk vdd_logic vdd_logic sg13_lv_pmos w=4u l=0.13u ng=1
+xmiso_p2 iso clk_d3 iso_mid vdd_logic sg13_lv_pmos w=4u l=0.13u ng=1
+xmiso_n1 iso clk gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
+xmiso_n2 iso clk_d3 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
+
+* input switches and 0.5 pF gate capacitors
+* env is driven and held is not, so a kick taken straight from both would
+* decay on env alone and appear as a difference. During a compare both
+* gates float on equal MIMs instead, and the kick is common mode. The gate
+* charge returns when the pair resets, so held keeps its level.
+xmiso_inp inp iso gp gnd sg13_lv_nmos w=4u l=0.13u ng=1
+xmiso_inn inn iso gn gnd sg13_lv_nmos w=4u l=0.13u ng=1
+xcg_p gp gnd cap_cmim w=18.3u l=18.3u
+xcg_n gn gnd cap_cmim w=18.3u l=18.3u
+
+* designed threshold
+* Once the switches are open, thr_clk rises by vdd_logic and lifts gn
+* through 2.1 fF (the smallest MIM) against about 0.67 pF, so inp must exceed inn by about
+* 4 mV to win. The step is a MIM ratio times the supply, so it holds over
+* temperature and process. thr_clk falls back while the switches are still
+* open, so held keeps its charge. gp carries the same MIM to ground to keep
+* both gates' capacitance equal.
+xmthr_p thr_clk clkb_late vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1
+xmthr_n thr_clk clkb_late gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
+xc_thr gn thr_clk cap_cmim w=1.14u l=1.14u
+xc_bal gp gnd cap_cmim w=1.14u l=1.14u
+
+* tail switch
+* No current source is needed, because the threshold does not rest on the
+* pair's gm/Id. The full switch leaves headroom for env at 0.40 V at ss_cold.
+xmtail_sw cs clkb_late vdd_logic vdd_logic sg13_lv_pmos w=10u l=0.13u ng=2
+
+* input pair, 20 um2 each
+* Vt mismatch alone gives 2.1 mV at 3 sigma.
+xm_inp dp gp cs cs sg13_lv_pmos w=40u l=0.5u ng=16
+xm_inn dn gn cs cs sg13_lv_pmos w=40u l=0.5u ng=16
+
+* integration capacitors, equal on both sides
+xc_dp dp gnd cap_cmim w=6u l=6u
+xc_dn dn gnd cap_cmim w=6u l=6u
+
+* latch
+xm_latp_p outp outn dp vdd_logic sg13_lv_pmos w=2u l=0.13u ng=1
+xm_latp_n outn outp dn vdd_logic sg13_lv_pmos w=2u l=0.13u ng=1
+xm_latn_p outp outn gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
+xm_latn_n outn outp gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
+
+* reset to ground
+* cs is reset too, so every compare starts from the same state and leaves no
+* env-dependent charge on held through the pair's gate capacitance.
+xm_rst_cs cs clkb_late gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1
+xm_rst_dp dp clkb_late gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm_rst_dn dn clkb_late gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm_rst_op outp clkb_late gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm_rst_on outn clkb_late gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* equal output loads
+xm_inv_p_p set_n outn vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1
+xm_inv_p_n set_n outn gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm_inv_n_p clear_n outp vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1
+xm_inv_n_n clear_n outp gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* SR latch, NAND, holds while both StrongARM outputs sit low in reset
+xm_q_p1 q set_n vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1
+xm_q_p2 q qb vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1
+xm_q_n1 q set_n q_mid gnd sg13_lv_nmos w=1u l=0.13u ng=1
+xm_q_n2 q_mid qb gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
+xm_qb_p1 qb clear_n vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1
+xm_qb_p2 qb q vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1
+xm_qb_n1 qb clear_n qb_mid gnd sg13_lv_nmos w=1u l=0.13u ng=1
+xm_qb_n2 qb_mid q gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
+
+* output driver
+xm_out_p out qb vdd_logic vdd_logic sg13_lv_pmos w=2u l=0.13u ng=1
+xm_out_n out qb gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
+
+* estimated wire loads
+c_wire_gp gp gnd 2f
+c_wire_gn gn gnd 2f
+c_wire_cs cs gnd 5f
+c_wire_dp dp gnd 2f
+c_wire_dn dn gnd 2f
+c_wire_outp outp gnd 2f
+c_wire_outn outn gnd 2f
+c_wire_out out gnd 2f
+.ends cal_comparator
