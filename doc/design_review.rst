@@ -24,7 +24,7 @@ First review
      - ``blk_detector`` prints ``slope_mv_per_db``; the calibrate benches print the slope seen across the eight codes.
    * - A designed threshold of 2 mV lay below the 3-sigma offset of 3 mV, so codes up to 1 mV worse could still win and the search walked down a slope.
      - serious
-     - Code 4 is sampled first and unconditionally, and the threshold (4 mV) exceeds the 3-sigma offset (2 mV) plus the pedestal and the residual kickback.
+     - Code 4 is sampled first and unconditionally, and the designed threshold is a charge step of a 2.1 fF MIM against about 0.67 pF, which holds 3.8 to 4.6 mV at every corner. The offset budget is not met yet: a 16-sample mismatch run of the comparator alone at tt gave a threshold sigma of about 2.4 mV, so the 3-sigma offset is about 7 mV against the 2 mV budget. The item stands in ``signoff/pending`` (comparator_offset).
      - ``blk_comparator`` prints ``threshold_mv``; rows ``cal_high_mismatch`` and ``cal_low_mismatch``.
    * - The RF rows were taken at the best code, while the search may return any code within 1 dB of it.
      - serious
@@ -48,8 +48,8 @@ First review
      - ``.ci/run`` prints its own time; the calibrate benches print ``sim_ns`` and ``time_points``.
    * - A 10 um2 PMOS pair put about 35 fC onto each input at each compare, which stepped a 1 pF filter node and a 2 pF hold node apart by 17 mV.
      - moderate
-     - The filter capacitor equals the hold capacitor, and env carries a dummy gate matching the sample-and-hold's, so the kick is common mode.
-     - The calibrate benches print ``held_kick_mv``; ``blk_comparator`` prints the kick on each input.
+     - Each comparator input reaches its gate through an NMOS switch onto a 0.5 pF MIM, and the switches open before the tail turns on, so both gates float on equal capacitance and the kick is common mode. env carries a copy of the sample-and-hold's dummies. The filter capacitor equals the hold capacitor.
+     - The calibrate benches print ``held_kick_mv``; ``blk_comparator`` prints the kick on each input and the residual on held.
    * - A band change after a search started a new search, and a change back during it was lost, so a code was stored on the wrong tank or with no tone.
      - moderate
      - band passes two flip-flops, a change while busy is acted on when the search ends, each settled change starts a new search, and a search without a tone keeps code 4.

@@ -1,0 +1,79 @@
+# swallow-tune
+
+swallow-tune is a band-switchable ultra-wideband low-noise amplifier for an automotive UWB ranging receiver, on IHP SG13G2. It covers 3.25 to 5.6 GHz or 6 to 10.4 GHz, chosen by the `band` pin, and drives the next mixer as a 50 ohm port. A single npn13G2 cascode drives an LC tank whose capacitance is switched by sg13_lv NMOS switches. Each switch gate is fed through a large rhigh resistor, so an off switch shows Cgs in series with Cgd and a wide, low-resistance switch keeps the tank Q high. After reset, a SystemVerilog peak search steps the 3-bit fine code of the tank while a -30 dBm tone at the band centre is looped into the input, and keeps the code with the largest detected level.
+
+```
+             vcc                                            vcc
+              |                                              |
+ rf_in --C_in-+--L_b--+ base       tank o--------------------+---- L_T (coil)
+         (node A)     |                 |          |          |
+           L_sh   [lna_cascode]---------+    [lna_capbank]   R_Q
+           (coil)   Q1 + Q2             |    band + 3 bit     |
+              |       |                 |          |         vcc
+          vb_in node  L_e (coil)   [lna_buffer] ---+---> rf_out (50 ohm port)
+          (MIM to gnd)                  |
+                                  [cal_detector]: preamp, EF rectifier, RC -> env
+  env -> [cal_sample_hold] -> held;   env, held -> [cal_comparator] -> cmp
+  iref -> [lna_bias] -> vb_in, vcas, vb_sink, vb_det
+  clk, rst_n, band, tone_ready -> [peak_search] -> code[2:0], band_on, sample, compare, busy
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| rf_in | input | 50 ohm, DC blocked | RF input |
+| rf_out | output | 50 ohm, DC blocked | to the mixer |
+| vcc | supply | 1.5 V +-5% | RF supply |
+| vdd_logic | supply | 1.2 V +-10% | logic, switch gates, sample-and-hold, comparator |
+| gnd | supply | 0 V | the one ground, also the substrate |
+| iref | input | 100 uA into the pin, 1.25 V at tt (1.40 V at ss_cold) | bench reference current |
+| band | input | vdd_logic CMOS, asynchronous | 0 selects the low band, 1 the high band |
+| clk | input | vdd_logic CMOS, 100 MHz | search clock |
+| rst_n | input | vdd_logic CMOS | asynchronous assert, synchronous release |
+| tone_ready | input | vdd_logic CMOS, asynchronous | high once the calibration tone is present at rf_in |
+| busy | output | vdd_logic CMOS | high while a search runs or waits for tone_ready |
+
+After reset and after each settled change of `band`, busy rises and the search holds code 4. Your system must then loop the tone at the band centre (8.2 GHz or 4.4 GHz, -30 dBm from 50 ohm) into rf_in and raise tone_ready once the tone is present. The search then takes at most 41 clock cycles (410 ns), applies the best code and drops busy. A search whose tone never comes keeps waiting at code 4 with busy high.
+
+## Set-up
+
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models (d_cosim), Icarus Verilog 13, GNU make, Python 3 with venv, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` is signed off, and an open item is listed in `signoff/pending`.
+
+To set up and run the sign-off (it takes about 20 minutes on 8 cores):
+
+    make signoff
+
+To set up and run the tests of the measurement scripts:
+
+    make test
+
+Both targets first make a Python environment in build/venv with the packages of requirements.txt. `make sim-BENCH CORNER=ss_hot` runs one bench at one corner. `.ci/run` does both in a fresh clone.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| netlist/ | one SPICE subcircuit for each block, and the tank budget |
+| rtl/ | the peak search in SystemVerilog |
+| benches/ | ngspice testbenches and their measurement scripts; benches/blocks holds the block benches |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | tests of the measurement scripts |
+| doc/ | design review and design notes |
+
+## Benches
+
+Every bench runs through `signoff sim signoff/uwb_lna.toml BENCH --corner tt` while you design. The rows of the specification are judged by `signoff run`.
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| rf_high, rf_low | gain of every code at the band-centre tone, then S-parameters from 0.1 to 20 GHz and .noise across the band for every code within 1 dB of the best | s21_db, s11_max_db, nf_max_db, nf_center_db, mu_min, code |
+| twotone | tones at 8.15 and 8.25 GHz, -30 dBm each, on every code within 1 dB of the best | iip3_dbm, code |
+| calibrate_high, calibrate_low | the whole IP on transistors with the peak search in d_cosim, a late tone at 8.2 or 4.4 GHz | gain_db, best_gain_db, error_db, spread_db, code, power_mw, slope_mv_per_db, held_kick_mv, sim_ns, time_points |
+| blk_* | one block each, at its own port | see each deck |
+
+NF is the IEEE figure: the source resistor counts at 290 K whatever the corner temperature, and the 50 ohm load is noiseless. The calibration bench takes the gain of every code from the last 41 tone periods of that code's step, so the best code's gain and the calibrated code's gain come from the same run and the same mismatch sample.
