@@ -30,8 +30,10 @@ xmiso_n2 iso clk_d3 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
 * decay on env alone and appear as a difference. During a compare both
 * gates float on equal MIMs instead, and the kick is common mode. The gate
 * charge returns when the pair resets, so held keeps its level.
-xmiso_inp inp iso gp gnd sg13_lv_nmos w=4u l=0.13u ng=1
-xmiso_inn inn iso gn gnd sg13_lv_nmos w=4u l=0.13u ng=1
+* The 10 um switches give 1.8 kohm at 0.48 V and ss_cold, so the gates
+* follow within 1.2 ns.
+xmiso_inp inp iso gp gnd sg13_lv_nmos w=10u l=0.13u ng=2
+xmiso_inn inn iso gn gnd sg13_lv_nmos w=10u l=0.13u ng=2
 xcg_p gp gnd cap_cmim w=18.3u l=18.3u
 xcg_n gn gnd cap_cmim w=18.3u l=18.3u
 
@@ -49,7 +51,8 @@ xc_bal gp gnd cap_cmim w=1.14u l=1.14u
 
 * tail switch
 * No current source is needed, because the threshold does not rest on the
-* pair's gm/Id. The full switch leaves headroom for env at 0.40 V at ss_cold.
+* pair's gm/Id. The full switch leaves about 120 mV of overdrive for env at
+* 0.50 V at ss_cold.
 xmtail_sw cs clkb_late vdd_logic vdd_logic sg13_lv_pmos w=10u l=0.13u ng=2
 
 * input pair, 20 um2 each

@@ -21,9 +21,14 @@ xcemit pre_emit gnd cap_cmim w=50u l=50u
 xrload vcc pre_out gnd rppd w=2u l=6u
 
 * Rectifier
-* 10 kohm from vb_det and the 150 fF coupling MIM settle in 1.5 ns.
+* The rhigh divider holds the base 14% below vb_det, which lowers env by
+* about 0.16 V, so env with the tone stays low enough for the comparator's
+* PMOS pair at 1.08 V. It draws 6 uA from vb_det, which lowers the preamp
+* emitter by 15 mV.
+* Its 22 kohm with the 150 fF coupling MIM settle in 3.3 ns.
 xccouple pre_out rect_base cap_cmim w=10u l=10u
-xrbase vb_det rect_base gnd rhigh w=0.5u l=3.2u
+xrbase vb_det rect_base gnd rhigh w=0.5u l=8u
+xrbase_down rect_base gnd gnd rhigh w=0.5u l=52u
 xqrect vcc rect_base rect_emit gnd npn13G2 Nx=1
 xqsink rect_emit vb_sink gnd gnd npn13G2 Nx=1
 xchold rect_emit gnd cap_cmim w=18u l=18u

@@ -7,11 +7,11 @@ Comparator threshold, decision time and kick
 vlogic vdd_logic 0 {vdd_logic}
 
 * env stand-in: level through the filter resistor into the 2 pF filter MIM
-* Three segments of 1.8 us at 0.25, 0.32 and 0.40 V. Each holds its level
+* Three segments of 1.8 us at 0.25, 0.38 and 0.50 V. Each holds its level
 * while held samples it, then ramps 8 mV in 1.6 us, 0.1 mV a compare.
 venv env_source 0 pwl(0 0.25 60n 0.25 1660n 0.258
-+ 1800n 0.258 1800.1n 0.32 1860n 0.32 3460n 0.328
-+ 3600n 0.328 3600.1n 0.40 3660n 0.40 5260n 0.408 5400n 0.408)
++ 1800n 0.258 1800.1n 0.38 1860n 0.38 3460n 0.388
++ 3600n 0.388 3600.1n 0.50 3660n 0.50 5260n 0.508 5400n 0.508)
 xrenv env_source env 0 rppd w=1u l=3.8u
 xcenv env 0 cap_cmim w=36.5u l=36.5u
 
@@ -69,7 +69,7 @@ if decision_high_ps gt decision_ps
   let decision_ps = decision_high_ps
 end
 
-* kick of the first compare after held is sampled at 0.32 V, and what it
+* kick of the first compare after held is sampled at 0.38 V, and what it
 * leaves on held
 meas tran env_rest find v(env) at=1864.7n
 meas tran held_rest find v(held) at=1864.7n

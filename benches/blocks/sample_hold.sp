@@ -8,11 +8,11 @@ vlogic vdd_logic 0 {vdd_logic}
 
 * detector stand-in: the rectifier's level through the filter resistor into
 * the 2 pF filter MIM
-* Sample A takes 0.40 V, env then sits 150 mV below held for 410 ns, sample
-* B takes a 30 mV step to 0.37 V, env then sits 30 mV above held for 410 ns,
+* Sample A takes 0.50 V, env then sits 150 mV below held for 410 ns, sample
+* B takes a 30 mV step to 0.47 V, env then sits 30 mV above held for 410 ns,
 * and sample C takes 0.25 V, where the switch's channel charge is largest.
-venv env_source 0 pwl(0 0.40 64n 0.40 64.1n 0.25 474n 0.25 474.1n 0.37
-+ 519n 0.37 519.1n 0.40 930n 0.40 930.1n 0.25)
+venv env_source 0 pwl(0 0.50 64n 0.50 64.1n 0.35 474n 0.35 474.1n 0.47
++ 519n 0.47 519.1n 0.50 930n 0.50 930.1n 0.25)
 xrenv env_source env 0 rppd w=1u l=3.8u
 xcenv env 0 cap_cmim w=36.5u l=36.5u
 
