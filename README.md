@@ -20,7 +20,27 @@ swallow-tune is a band-switchable ultra-wideband low-noise amplifier for an auto
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/uwb_lna.toml` of this design (the run that `.ci/run` makes, here in a fresh clone on 2026-12-23), on schematics with estimated wire loads, since no block is drawn yet. No figure comes from an extracted layout or from the model yet. The worst corner is the worst of tt, ss_hot, ss_cold, ff_hot and ff_cold, and the mismatch rows take five fixed-seed samples at tt.
+
+| Row | Limit | tt | Worst | Where |
+|---|---|---|---|---|
+| S21 at 8.2 GHz, calibrated code | at least 12 dB | 16.85 dB | 13.95 dB | ss_hot |
+| S21 at 4.4 GHz, calibrated code | at least 10 dB | 16.49 dB | 12.82 dB | ss_hot |
+| NF, 6 to 10.4 GHz | at most 5 dB | 2.19 dB | 3.85 dB | ss_hot |
+| NF, 3.25 to 5.6 GHz | at most 5 dB | 2.32 dB | 3.76 dB | ss_hot |
+| S11, 6 to 10.4 GHz | at most -6 dB | -11.50 dB | -9.38 dB | ff_hot |
+| S11, 3.25 to 5.6 GHz | at most -6 dB | -10.61 dB | -9.04 dB | ff_hot |
+| Stability factor mu, 0.1 to 20 GHz, both bands | at least 1 | 1.015 | 1.010 | ff_cold |
+| IIP3 at 8.2 GHz, two tones 100 MHz apart | at least -15 dBm | -5.8 dBm | -8.7 dBm | ff_cold |
+| Gain at the 8.2 GHz tone after calibration, whole circuit | at least 12 dB | 16.97 dB | 14.29 dB | ss_hot |
+| Calibration error, 8.2 GHz tone | at most 1 dB | 0 dB | 0 dB | every corner |
+| Calibration error, 4.4 GHz tone | at most 1 dB | 0.13 dB | 0.13 dB | tt |
+| Calibration error under mismatch, 8.2 GHz tone | at most 1 dB | | 0.74 dB | tt, sample 2 |
+| Calibration error under mismatch, 4.4 GHz tone | at most 1 dB | | 0.14 dB | tt, sample 1 |
+| Total power, both supplies | at most 24 mW | 16.07 mW | | tt only |
+| NF at 8.2 GHz (stretch) | at most 3.5 dB | 1.42 dB | | tt only |
+
+The rows of the model, the logic bench and reset test, and the flow are not built yet and stand in `signoff/pending` with every other open item, so the last run ends in SIGNOFF OPEN, not SIGNOFF PASS.
 
 ## Ports
 
