@@ -7,25 +7,15 @@ Two-tone IIP3 at 8.2 GHz over the codes near the best
 .include ../netlist/cal_detector.spice
 .include ../netlist/uwb_lna.spice
 
-.param code=4 tone_ac=1 tone_amplitude=0
+.param band=1 code=4 tone_ac=1 tone_amplitude=0
 
-* Supplies, reference current and control levels
-vcc vcc 0 {vdd}
-vdl vdl 0 {vdd_logic}
-iref vcc iref dc 100u
-vband band 0 {vdd_logic}
-vcode2 code2 0 {vdd_logic*floor(code/4)}
-vcode1 code1 0 {vdd_logic*(floor(code/2)-2*floor(code/4))}
-vcode0 code0 0 {vdd_logic*(code-2*floor(code/2))}
+.include rf_dut.inc
 
 * Two tones from one 50 ohm source, -30 dBm available each
 vlow p1 pmid dc 0 ac {tone_ac} sin(0 {tone_amplitude} 8.15g)
 vhigh pmid 0 dc 0 sin(0 {tone_amplitude} 8.25g)
 rsource p1 rf_in 50
 rload rf_out 0 50
-
-xdut rf_in rf_out tank vb_sink vb_det iref band code2 code1 code0 vcc vdl 0 uwb_lna
-xdet tank env vb_sink vb_det vcc 0 cal_detector
 
 .control
 set wr_singlescale
