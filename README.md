@@ -64,7 +64,7 @@ After reset and after each settled change of `band`, busy rises and the search h
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models (d_cosim), Icarus Verilog 13, GNU make, Python 3 with venv, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` is signed off, and an open item is listed in `signoff/pending`.
 
-To set up and run the sign-off (it takes about 20 minutes on 8 cores):
+To set up and run the sign-off (595 s on 8 cores in the fresh-clone run of `.ci/run`):
 
     make signoff
 
