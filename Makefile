@@ -5,14 +5,24 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 CORNER ?= tt
 
-.PHONY: all venv test signoff clean sim-%
+.PHONY: all venv test signoff layout clean sim-%
 
-all: build/peak_search.vvp
+KLAYOUT ?= klayout
+LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/lna_*.py))
+
+all: build/peak_search.vvp layout
 
 # Compile the search for d_cosim (ivlng loads this file)
 build/peak_search.vvp: rtl/peak_search.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -o $@ $<
+
+# Draw each block from its KLayout script
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $< -rd output=$@
 
 # Make the Python environment of the measurement scripts
 venv: $(VENV)/.done
