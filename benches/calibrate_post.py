@@ -11,6 +11,7 @@ import numpy as np
 
 REQUIRED = ("time", "rf_out", "code2", "code1", "code0", "busy", "env", "held", "compare", "i_vcc", "i_vdd_logic")
 WINDOW_PERIODS = 41
+SETTLED_DB = 0.05
 
 
 class DataError(Exception):
@@ -73,6 +74,20 @@ def steps(table, threshold):
     return found, code, busy
 
 
+def search_steps(found, window):
+    """The search step of each code: its first stretch that is long enough to settle.
+
+    Shorter stretches are the codes that the bits pass through while they switch,
+    and a later stretch of the same code is the best code applied at the end of
+    the search, which is still inside the bank's switching transient.
+    """
+    chosen = {}
+    for value, start, stop in found:
+        if value not in chosen and stop - start >= 1.5 * window:
+            chosen[value] = (start, stop)
+    return chosen
+
+
 def figures(table, frequency, pin_dbm, vdd_logic, vcc):
     """Every figure of one calibration run, from its table."""
     threshold = vdd_logic / 2
@@ -85,15 +100,13 @@ def figures(table, frequency, pin_dbm, vdd_logic, vcc):
     if len(falls) == 0:
         raise DataError("busy never fell, so the search did not end")
     end_search = time[falls[-1] + 1]
-    if time[-1] - end_search < window * 1.5:
+    if time[-1] - end_search < window * 2:
         raise DataError("the run stops too soon after the search to measure the calibrated gain")
 
-    # Gain of every code in the last settled window of its step
+    # Gain of every code in the last settled window of its own search step
     reference = math.sqrt(2 * 50 * 10 ** (pin_dbm / 10) / 1000)
     gains, levels = {}, {}
-    for value, start, stop in found:
-        if stop - start < 1.5 * window:
-            continue
+    for value, (start, stop) in search_steps(found, window).items():
         amplitude = tone_amplitude(time, table["rf_out"], frequency, stop - window, stop)
         gains[value] = 20 * math.log10(amplitude / reference)
         inside = (time >= stop - window) & (time < stop)
@@ -101,10 +114,15 @@ def figures(table, frequency, pin_dbm, vdd_logic, vcc):
     if len(gains) < 8:
         raise DataError(f"only codes {sorted(gains)} were seen long enough to measure; a search steps all eight")
 
-    # Calibrated code and its gain after the search
+    # Calibrated code and its gain in the settled end of the run
     final_code = int(code[-1])
+    if np.any(code[time >= end_search] != final_code):
+        raise DataError("the code moved after busy fell")
     amplitude = tone_amplitude(time, table["rf_out"], frequency, time[-1] - window, time[-1])
+    previous = tone_amplitude(time, table["rf_out"], frequency, time[-1] - 2 * window, time[-1] - window)
     gain = 20 * math.log10(amplitude / reference)
+    if abs(gain - 20 * math.log10(previous / reference)) > SETTLED_DB:
+        raise DataError(f"the calibrated gain moves by more than {SETTLED_DB} dB between the last two windows")
     best_code = max(gains, key=gains.get)
     worst_code = min(gains, key=gains.get)
 
@@ -127,6 +145,7 @@ def figures(table, frequency, pin_dbm, vdd_logic, vcc):
         "gain_db": gain,
         "best_gain_db": gains[best_code],
         "error_db": gains[best_code] - gains[final_code],
+        "settled_error_db": gains[best_code] - gain,
         "spread_db": spread,
         "code": final_code,
         "best_code": best_code,

@@ -16,13 +16,20 @@ REFERENCE = math.sqrt(2 * 50 * 1e-3 * 10 ** (PIN_DBM / 10))
 VDD_LOGIC = 1.2
 
 
-def make_table(gains, order, final, step_ns=30.0, tail_ns=30.0, dt=4e-12):
-    """A search that visits codes in order, each for step_ns, then holds final."""
-    span = step_ns * len(order) + tail_ns + 10.0
+def make_table(gains, order, final, step_ns=30.0, tail_ns=30.0, dt=4e-12, final_stretch_ns=0.0, transient_db=0.0,
+               glitches=()):
+    """A search that visits codes in order, each for step_ns, then holds final.
+
+    final_stretch_ns puts final on the bank while busy is still high, with its
+    gain transient_db short, as in the bank's switching transient. glitches
+    lists (code, time_ns, length_ns) stretches that the bits pass through.
+    """
+    span = step_ns * len(order) + final_stretch_ns + tail_ns + 10.0
     time = np.arange(0, span * 1e-9, dt)
     code = np.full(time.shape, 4)
     busy = np.zeros(time.shape)
     compare = np.zeros(time.shape)
+    shortfall = np.zeros(time.shape)
     start = 10e-9
     for index, value in enumerate(order):
         chosen = (time >= start + index * step_ns * 1e-9) & (time < start + (index + 1) * step_ns * 1e-9)
@@ -30,9 +37,15 @@ def make_table(gains, order, final, step_ns=30.0, tail_ns=30.0, dt=4e-12):
         busy[chosen] = VDD_LOGIC
         pulse = (time >= start + (index + 0.7) * step_ns * 1e-9) & (time < start + (index + 0.8) * step_ns * 1e-9)
         compare[pulse] = VDD_LOGIC
-    after = time >= start + len(order) * step_ns * 1e-9
-    code[after] = final
-    amplitude = np.array([REFERENCE * 10 ** (gains[value] / 20) for value in code])
+    end_steps = start + len(order) * step_ns * 1e-9
+    stretch = (time >= end_steps) & (time < end_steps + final_stretch_ns * 1e-9)
+    busy[stretch] = VDD_LOGIC
+    shortfall[stretch] = transient_db
+    code[time >= end_steps] = final
+    for value, at_ns, length_ns in glitches:
+        code[(time >= at_ns * 1e-9) & (time < (at_ns + length_ns) * 1e-9)] = value
+    gain = np.array([gains[value] for value in code]) - shortfall
+    amplitude = REFERENCE * 10 ** (gain / 20)
     table = {
         "time": time,
         "rf_out": amplitude * np.sin(2 * math.pi * TONE * time + 0.3) + 0.01,
@@ -40,7 +53,7 @@ def make_table(gains, order, final, step_ns=30.0, tail_ns=30.0, dt=4e-12):
         "code1": VDD_LOGIC * ((code >> 1) & 1),
         "code0": VDD_LOGIC * (code & 1),
         "busy": busy,
-        "env": 0.3 + 0.015 * np.array([gains[value] for value in code]),
+        "env": 0.3 + 0.015 * gain,
         "held": np.full(time.shape, 0.3),
         "compare": compare,
         "i_vcc": np.full(time.shape, -12e-3),
@@ -78,6 +91,52 @@ def test_best_found_in_either_order():
     second = calibrate_post.figures(make_table(swapped, ORDER, final=3), TONE, PIN_DBM, VDD_LOGIC, 1.5)
     assert first["best_code"] == 3 and first["error_db"] == pytest.approx(0.0, abs=0.02)
     assert second["best_code"] == 5 and second["error_db"] == pytest.approx(2.0, abs=0.02)
+
+
+SEARCH_ORDER = [4, 5, 6, 7, 0, 1, 2, 3]
+
+
+@pytest.mark.parametrize("best", [4, 1])
+def test_short_final_stretch_of_the_best_code(best):
+    print(f"checking a 10 ns transient stretch of the calibrated best code {best} at the end of busy")
+    gains = dict(GAINS)
+    gains[3], gains[best] = gains[best], gains[3]
+    table = make_table(gains, SEARCH_ORDER, final=best, final_stretch_ns=10.0, transient_db=0.7)
+    result = calibrate_post.figures(table, TONE, PIN_DBM, VDD_LOGIC, 1.5)
+    assert result["best_code"] == best and result["code"] == best
+    assert result["error_db"] == pytest.approx(0.0, abs=1e-9)
+    assert result[f"gain_code{best}_db"] == pytest.approx(15.5, abs=0.02)
+    assert result["gain_db"] == pytest.approx(15.5, abs=0.02)
+
+
+@pytest.mark.parametrize("final, best", [(4, 6), (6, 4)])
+def test_short_final_stretch_of_another_code(final, best):
+    print(f"checking a transient stretch of calibrated code {final} with code {best} the best")
+    gains = {value: 10.0 + value / 10 for value in range(8)}
+    gains[best], gains[final] = 16.0, 15.4
+    table = make_table(gains, SEARCH_ORDER, final=final, final_stretch_ns=10.0, transient_db=1.5)
+    result = calibrate_post.figures(table, TONE, PIN_DBM, VDD_LOGIC, 1.5)
+    assert result["best_code"] == best and result["code"] == final
+    assert result["error_db"] == pytest.approx(0.6, abs=0.02)
+    assert result[f"gain_code{final}_db"] == pytest.approx(15.4, abs=0.02)
+
+
+def test_passing_codes_while_bits_switch_are_skipped():
+    print("checking that a 1 ns stretch of a code that the bits pass through is not its step")
+    gains = dict(GAINS)
+    gains[7] = 16.5
+    table = make_table(gains, SEARCH_ORDER, final=7, glitches=[(7, 69.5, 1.0)])
+    result = calibrate_post.figures(table, TONE, PIN_DBM, VDD_LOGIC, 1.5)
+    assert result["best_code"] == 7 and result["gain_code7_db"] == pytest.approx(16.5, abs=0.02)
+
+
+def test_unsettled_end_fails():
+    print("checking that a calibrated gain still moving at the end is an error")
+    table = make_table(GAINS, SEARCH_ORDER, final=3)
+    late = table["time"] > table["time"][-1] - 41 / TONE
+    table["rf_out"][late] *= 10 ** (0.3 / 20)
+    with pytest.raises(calibrate_post.DataError, match="moves"):
+        calibrate_post.figures(table, TONE, PIN_DBM, VDD_LOGIC, 1.5)
 
 
 def test_factor_of_two_in_amplitude_moves_gain_by_six_db():
