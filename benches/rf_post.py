@@ -18,6 +18,7 @@ BANDS = {
     "low": {"centre": 4.4e9, "low": 3.25e9, "high": 5.6e9},
 }
 STABILITY_RANGE = (0.1e9, 20e9)
+ABOVE_LOW_END = 1e9
 TOLERANCE = 1e-6
 
 
@@ -115,12 +116,19 @@ def code_figures(folder, band, code):
     nf = noise_figure_db(noise[:, 1])
     noise_points = in_range(noise_frequency, limits["low"], limits["high"])
 
+    # Lowest mu, where it falls, and the lowest above the DC-blocked low end
+    mu = mu_factor(s11, s12, s21, s22)
+    lowest = int(np.flatnonzero(stable_points)[np.argmin(mu[stable_points])])
+    above = in_range(frequency, ABOVE_LOW_END, STABILITY_RANGE[1])
+
     return {
         "s21_db": 20 * math.log10(abs(at_frequency(frequency, s21, limits["centre"]))),
         "s11_max_db": float(np.max(20 * np.log10(np.abs(s11[band_points])))),
         "nf_max_db": float(np.max(nf[noise_points])),
         "nf_center_db": float(at_frequency(noise_frequency, nf, limits["centre"])),
-        "mu_min": float(np.min(mu_factor(s11, s12, s21, s22)[stable_points])),
+        "mu_min": float(mu[lowest]),
+        "mu_min_ghz": float(frequency[lowest] / 1e9),
+        "mu_min_above_1ghz": float(np.min(mu[above])),
     }
 
 
@@ -135,7 +143,10 @@ def worst(per_code):
         "nf_max_db": max(per_code[code]["nf_max_db"] for code in codes),
         "nf_center_db": max(per_code[code]["nf_center_db"] for code in codes),
         "mu_min": min(per_code[code]["mu_min"] for code in codes),
+        "mu_min_above_1ghz": min(per_code[code]["mu_min_above_1ghz"] for code in codes),
     }
+    least_stable = min(codes, key=lambda code: per_code[code]["mu_min"])
+    result["mu_min_ghz"] = per_code[least_stable]["mu_min_ghz"]
     result["code"] = min(codes, key=lambda code: per_code[code]["s21_db"])
     return result
 
@@ -173,7 +184,7 @@ def main():
     except DataError as error:
         print(f"rf_post: {error}", file=sys.stderr)
         return 1
-    for name in ("s21_db", "s11_max_db", "nf_max_db", "nf_center_db", "mu_min"):
+    for name in ("s21_db", "s11_max_db", "nf_max_db", "nf_center_db", "mu_min", "mu_min_ghz", "mu_min_above_1ghz"):
         print(f"{name} = {figures[name]:.4f}")
     print(f"code = {figures['code']}")
     return 0

@@ -27,7 +27,8 @@ def write_rows(path, names, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_code(folder, code, gain_db, s11_peak=0.1, s22=0.2, nf_db=2.0, nf_edge_db=None, tone_only=False):
+def write_code(folder, code, gain_db, s11_peak=0.1, s22=0.2, nf_db=2.0, nf_edge_db=None, tone_only=False,
+               s22_dips=None):
     """Write one code's tone, forward, reverse and noise tables for the high band."""
     s21 = 10 ** (gain_db / 20)
     write_rows(folder / f"high_c{code}_tone.txt", ["frequency", "real(s21)", "imag(s21)"],
@@ -38,10 +39,13 @@ def write_code(folder, code, gain_db, s11_peak=0.1, s22=0.2, nf_db=2.0, nf_edge_
     s11[np.argmin(np.abs(FREQUENCY - 9e9))] = s11_peak
     s11[np.argmin(np.abs(FREQUENCY - 5e9))] = 0.9
     zeros = np.zeros(FREQUENCY.shape)
+    s22_values = np.full(FREQUENCY.shape, s22)
+    for frequency, value in (s22_dips or {}).items():
+        s22_values[np.argmin(np.abs(FREQUENCY - frequency))] = value
     write_rows(folder / f"high_c{code}_fwd.txt", ["frequency", "real(s11)", "imag(s11)", "real(s21)", "imag(s21)"],
                [FREQUENCY, zeros, s11, np.full(FREQUENCY.shape, -s21), zeros])
     write_rows(folder / f"high_c{code}_rev.txt", ["frequency", "real(s12)", "imag(s12)", "real(s22)", "imag(s22)"],
-               [FREQUENCY, zeros, zeros, np.full(FREQUENCY.shape, s22), zeros])
+               [FREQUENCY, zeros, zeros, s22_values, zeros])
     inoise = np.full(NOISE_FREQUENCY.shape, inoise_for(nf_db))
     if nf_edge_db is not None:
         inoise[-1] = inoise_for(nf_edge_db)
@@ -85,6 +89,21 @@ def test_worst_over_codes_in_both_orders(tmp_path, low_code):
     assert figures["nf_max_db"] == pytest.approx(4.5, abs=1e-6)
     assert figures["nf_center_db"] == pytest.approx(2.5, abs=1e-6)
     assert figures["mu_min"] == pytest.approx(2.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("low_end_code", [3, 4])
+def test_mu_frequency_and_lowest_above_1ghz(tmp_path, low_end_code):
+    print(f"checking where mu is lowest, with code {low_end_code} the least stable at 0.1 GHz")
+    other_code = 7 - low_end_code
+    for code in range(8):
+        write_code(tmp_path, code, 5.0, tone_only=True)
+    # A unilateral stage has mu = 1/|S22|
+    write_code(tmp_path, low_end_code, 16.0, s22_dips={0.1e9: 0.9, 12e9: 0.5})
+    write_code(tmp_path, other_code, 15.9, s22_dips={0.1e9: 0.6, 5.05e9: 0.7})
+    figures = rf_post.run(tmp_path)
+    assert figures["mu_min"] == pytest.approx(1 / 0.9, abs=1e-6)
+    assert figures["mu_min_ghz"] == pytest.approx(0.1, abs=1e-6)
+    assert figures["mu_min_above_1ghz"] == pytest.approx(1 / 0.7, abs=1e-6)
 
 
 def test_a_code_within_1db_without_a_sweep_fails(tmp_path):
