@@ -39,6 +39,7 @@ module peak_search (
   logic [2:0] best;
   logic [1:0] count;
   logic       last_code;
+  logic       tone_armed;
 
   // Release reset on a clock edge
   always_ff @(posedge clk or negedge rst_n)
@@ -48,10 +49,11 @@ module peak_search (
   assign reset_sync_n = reset_pipe[1];
 
   // Synchronise band and tone_ready
+  // tone_pipe resets high, so only a real low of tone_ready arms the search.
   always_ff @(posedge clk or negedge reset_sync_n)
     if (!reset_sync_n) begin
       band_pipe <= 2'b00;
-      tone_pipe <= 2'b00;
+      tone_pipe <= 2'b11;
     end else begin
       band_pipe <= {band_pipe[0], band};
       tone_pipe <= {tone_pipe[0], tone_ready};
@@ -70,6 +72,7 @@ module peak_search (
       candidate <= FIRST_CODE;
       best      <= FIRST_CODE;
       count     <= 2'd0;
+      tone_armed <= 1'b0;
       code      <= FIRST_CODE;
       band_on   <= 1'b0;
       sample    <= 1'b1;
@@ -85,16 +88,22 @@ module peak_search (
             code      <= FIRST_CODE;
             sample    <= 1'b1;
             busy      <= 1'b1;
+            tone_armed <= 1'b0;
             state     <= WAIT_TONE;
           end
 
         // Nothing has been measured yet, so a band change here is taken at once.
         // sample stays high from here to the end of code 4's window, so held
         // tracks env from any starting level rather than from one 20 ns window.
+        // A tone_ready left high from the previous band must not start the
+        // search before the source has retuned, so it has to be seen low first.
         WAIT_TONE:
           if (band_sync != band_on) begin
-            band_on <= band_sync;
-          end else if (tone_sync) begin
+            band_on    <= band_sync;
+            tone_armed <= 1'b0;
+          end else if (!tone_sync) begin
+            tone_armed <= 1'b1;
+          end else if (tone_armed) begin
             count <= FIRST_SETTLE;
             state <= SETTLE;
           end

@@ -19,8 +19,11 @@ rrst rst_source rst_n 1k
 vband band_source 0 pwl(0 0 470n 0 470.1n {vdd_logic})
 rband band_source band 1k
 
-* tone arrives late, after busy has risen
-vtone tone_source 0 pwl(0 0 100n 0 100.1n {vdd_logic})
+* tone arrives late, after busy has risen, and stays high across the band
+* change, as from a system that never drops it. The second search must wait
+* at code 4 until tone_ready has been low and high again.
+vtone tone_source 0 pwl(0 0 100n 0 100.1n {vdd_logic} 620n {vdd_logic} 620.1n 0
++ 660n 0 660.1n {vdd_logic})
 rtone tone_source tone_ready 1k
 
 * comparator stand-in
@@ -50,7 +53,7 @@ xcmp env held compare cmp_unused vdd_logic 0 cal_comparator
 
 .control
 save clk tone_ready band_on busy sample compare code2 code1 code0 vlogic#branch
-tran 1n 960n
+tran 1n 1160n
 rusage time tranpoints traniter
 
 * decode both searches
@@ -60,11 +63,21 @@ let edge_high = 0.8 * logic_supply
 meas tran c2_first find v(code2) at=460n
 meas tran c1_first find v(code1) at=460n
 meas tran c0_first find v(code0) at=460n
-meas tran c2_second find v(code2) at=950n
-meas tran c1_second find v(code1) at=950n
-meas tran c0_second find v(code0) at=950n
+meas tran c2_second find v(code2) at=1150n
+meas tran c1_second find v(code1) at=1150n
+meas tran c0_second find v(code0) at=1150n
 let code_final = 4 * (c2_first gt threshold) + 2 * (c1_first gt threshold) + (c0_first gt threshold)
 let code_final_all_win = 4 * (c2_second gt threshold) + 2 * (c1_second gt threshold) + (c0_second gt threshold)
+
+* the second search waits with tone_ready still high from the first band
+meas tran c2_wait find v(code2) at=655n
+meas tran c1_wait find v(code1) at=655n
+meas tran c0_wait find v(code0) at=655n
+meas tran busy_wait find v(busy) at=655n
+let code_waiting = 4 * (c2_wait gt threshold) + 2 * (c1_wait gt threshold) + (c0_wait gt threshold)
+let busy_waiting = busy_wait / logic_supply
+meas tran compare_wait_area integ v(compare) from=470n to=660n
+let compares_before_retune = floor(compare_wait_area / (logic_supply * 10n) + 0.5)
 
 * time the searches from the end of code 4's sample window, which closes
 * five cycles after the search sees tone_ready
@@ -79,22 +92,23 @@ let busy_cycles = (busy_fall_second - busy_rise_second) / 10n
 let tone_to_done_cycles = (busy_fall_first - 100n) / 10n
 
 * count compares and winning samples by their area
-meas tran compare_area integ v(compare) from=0 to=960n
+meas tran compare_area integ v(compare) from=0 to=1160n
 meas tran win_sample_area integ v(sample) from=$&sample_first to=$&busy_rise_second
-meas tran win_sample_area_second integ v(sample) from=$&sample_second to=960n
+meas tran win_sample_area_second integ v(sample) from=$&sample_second to=1160n
 let compares = compare_area / (logic_supply * 10n)
 let win_samples = (win_sample_area + win_sample_area_second) / (logic_supply * 20n)
-meas tran band_on_final find v(band_on) at=950n
+meas tran band_on_final find v(band_on) at=1150n
 let band_on_level = band_on_final / logic_supply
 
 * buffered output edge
 meas tran busy_edge_ps trig v(busy) val=$&edge_low fall=1 targ v(busy) val=$&edge_high fall=1
 let busy_fall_ps = -busy_edge_ps / 1p
-meas tran logic_current avg i(vlogic) from=0 to=960n
+meas tran logic_current avg i(vlogic) from=0 to=1160n
 let vdd_logic_power_uw = -logic_current * logic_supply / 1u
 
 print code_final code_final_all_win search_cycles search_cycles_all_win
 print busy_cycles tone_to_done_cycles compares win_samples band_on_level
+print code_waiting busy_waiting compares_before_retune
 print busy_fall_ps vdd_logic_power_uw
 .endc
 .end
