@@ -6,10 +6,16 @@
 xqref iref vb_sink gnd gnd npn13G2 Nx=1
 
 * Beta helper
-* An NMOS follower keeps the iref pin near VBE + VGS (1.25 V at tt, 1.40 V
-* at ss_cold), below vcc where an npn helper would saturate.
-xmh vcc iref vb_sink gnd sg13_lv_nmos w=10u l=0.5u ng=2
-xrpd vb_sink gnd gnd rppd w=1u l=80u
+* An NMOS follower keeps the iref pin near VBE + VGS, below vcc where an npn
+* helper would saturate. The loop looks into the pin as a resistor in series
+* with about 8 uH, set by the follower's gm against vb_sink's capacitance, and
+* rang with a few pF at the pin. The wide follower with 150 uA of pull-down
+* lowers that inductance, and the snubber damps what is left for any source
+* capacitance up to 10 pF.
+xmh vcc iref vb_sink gnd sg13_lv_nmos w=40u l=0.5u ng=8
+xrpd vb_sink gnd gnd rppd w=1u l=20u
+xrsnub iref snub gnd rppd w=1u l=3.8u
+xcsnub snub gnd cap_cmim w=81.6u l=81.6u
 * 5.4 pF on vb_sink keeps the reference noise off the buffer sink at RF
 xcsink vb_sink gnd cap_cmim w=60u l=60u
 
@@ -24,10 +30,12 @@ xqcs vcas vb_sink gnd gnd npn13G2 Nx=1
 xrc vcc vcas gnd rppd w=2u l=7u
 
 * Detector base, one VBE plus 0.3 V
-* A PMOS mirror feeds 100 uA from an Nx=1 sink into 3 kohm over an Nx=1 diode.
+* A PMOS mirror feeds 120 uA from an Nx=1 sink. The detector's rectifier
+* divider takes about 27 uA of it, and the rest runs into 3 kohm over an Nx=1
+* diode.
 xqds pg vb_sink gnd gnd npn13G2 Nx=1
 xmp1 pg pg vcc vcc sg13_lv_pmos w=20u l=2u ng=4
-xmp2 vb_det pg vcc vcc sg13_lv_pmos w=20u l=2u ng=4
+xmp2 vb_det pg vcc vcc sg13_lv_pmos w=24u l=2u ng=4
 xrd vb_det y gnd rppd w=1u l=11.7u
 xqd y y gnd gnd npn13G2 Nx=1
 
