@@ -21,22 +21,25 @@ xcemit pre_emit gnd cap_cmim w=50u l=50u
 xrload vcc pre_out gnd rppd w=2u l=6u
 
 * Rectifier
-* The rhigh divider holds the base 14% below vb_det, which lowers env by
+* The rppd divider holds the base 14% below vb_det, which lowers env by
 * about 0.16 V, so env with the tone stays low enough for the comparator's
-* PMOS pair at 1.08 V. It draws 6 uA from vb_det, which lowers the preamp
-* emitter by 15 mV.
-* Its 22 kohm with the 150 fF coupling MIM settle in 3.3 ns.
+* PMOS pair at 1.08 V. Its 4.7 kohm with the 150 fF coupling MIM is a 0.7 ns
+* pole, so the base follows a step of the tone within a settle cycle. The
+* divider is rppd because four parallel rhigh legs of the same value cost
+* 3 mV/dB of slope in blk_detector. It draws 27 uA from vb_det, which
+* lna_bias supplies on top of its 100 uA.
 xccouple pre_out rect_base cap_cmim w=10u l=10u
-xrbase vb_det rect_base gnd rhigh w=0.5u l=8u
-xrbase_down rect_base gnd gnd rhigh w=0.5u l=52u
+xrbase vb_det rect_base gnd rppd w=0.5u l=10.5u
+xrbase_down rect_base gnd gnd rppd w=0.5u l=67.5u
 xqrect vcc rect_base rect_emit gnd npn13G2 Nx=1
 xqsink rect_emit vb_sink gnd gnd npn13G2 Nx=1
 xchold rect_emit gnd cap_cmim w=18u l=18u
 
 * Filter
-* 785 ohm and 2 pF, with the rectifier's own source resistance of about
-* 450 ohm, settle a 1 dB step to 1 mV in 8 to 11 ns.
-xrfilter rect_emit env gnd rppd w=1u l=2.9u
+* 540 ohm and 2 pF, with the rectifier's own source resistance of about
+* 450 ohm, settle a 1 dB step to 1 mV in 10 to 12 ns at 8.2 GHz. The ripple
+* stays under 0.25 mV at 8.2 GHz and 0.8 mV at 4.4 GHz.
+xrfilter rect_emit env gnd rppd w=1u l=2u
 xcfilter env gnd cap_cmim w=36.5u l=36.5u
 
 * Estimated wire loads

@@ -4,11 +4,13 @@ Calibration detector testbench
 
 .param f_tone=8.2e9 a_tone=70m
 
-* Supplies, ramped so the npn devices start
-vcc vcc 0 dc {vdd} pwl(0 0 2n {vdd})
-vlogic vdd_logic 0 dc {vdd_logic} pwl(0 0 2n {vdd_logic})
+* Supplies, from the operating point
+* The reference pin's 10 pF snubber needs over 100 ns to charge from a ramp,
+* so the bench starts from the operating point instead.
+vcc vcc 0 dc {vdd}
+vlogic vdd_logic 0 dc {vdd_logic}
 vmeter vcc vcc_det 0
-iref vcc iref dc 100u pwl(0 0 2n 100u)
+iref vcc iref dc 100u
 xbias iref vb_in vcas vb_sink vb_det vcc 0 lna_bias
 
 * Tone envelope: off, -30 dBm swing, 1 dB and 3 dB lower, then back up
