@@ -33,6 +33,9 @@ save v(rf_out) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(busy) v(xdut.env) v(x
 * frequency warping of the method under 1% at the tone.
 option reltol=2e-3 abstol=1e-10 vntol=1e-5 method=trap
 tran 2p 490n 0 $max_step
+
+* CPU time of the run, which the plan caps at 4 minutes
+shell sh $ROOT/benches/cpu_time.sh
 let rf_out = v(rf_out)
 let code2 = v(xdut.code2)
 let code1 = v(xdut.code1)
