@@ -13,17 +13,12 @@ xq1e mid base emit gnd npn13G2 Nx=10
 * Q2 cascode, one Nx=10 to keep the tank's collector load near 20 fF
 xq2 out vcas mid gnd npn13G2 Nx=10
 
-* Cbe extension, 130 fF
-* Sets the effective fT to 45 GHz at tt and 30 GHz at ss_hot. Q1's own
-* junction capacitance at 100 uA per Nx already holds fT to 58 GHz.
-xcext base emit cap_cmim w=9.3u l=9.3u
+* Cbe extension, 105 fF
+* With the 26 fF of base wiring in the drawn row, sets the effective fT to
+* 45 GHz at tt and 30 GHz at ss_hot. Q1's own junction capacitance at
+* 100 uA per Nx already holds fT to 58 GHz.
+xcext base emit cap_cmim w=8.3u l=8.3u
 
 * Cascode base decoupling, 1.35 pF
 xcvcas vcas gnd cap_cmim w=30u l=30u
-
-* Estimated wire loads
-cw1 base gnd 10f
-cw2 mid gnd 5f
-cw3 out gnd 5f
-cw4 emit gnd 5f
 .ends lna_cascode
