@@ -51,8 +51,18 @@ STAGE_PITCH = 2.4
 PMOS_Y = 1.7
 VDD_RAIL = (3.4, 4.7)
 
-# Fine row in common centroid between dummies, then the band units
-FINE_ROW = ["dummy", 2, 1, 2, 0, 2, 1, 2, "dummy"]
+# Fine row in common centroid (2 1 2 0 2 1 2) between dummies, then the band units
+FINE_ROW = [
+    None,
+    ("drain_b2", "gate_b2"),
+    ("drain_b1", "gate_b1"),
+    ("drain_b2", "gate_b2"),
+    ("drain_b0", "gate_b0"),
+    ("drain_b2", "gate_b2"),
+    ("drain_b1", "gate_b1"),
+    ("drain_b2", "gate_b2"),
+    None,
+]
 BAND_UNITS = 8
 
 
@@ -194,13 +204,10 @@ def unit(x0, plate, mim, nets):
 # Fine row and band units
 x = 0.0
 fine_centre = None
-for bit in FINE_ROW:
-    if bit == "dummy":
-        x = unit(x, FINE_PLATE, fine_mim, None)
-    else:
-        if bit == 0:
-            fine_centre = x + FINE_PLATE / 2
-        x = unit(x, FINE_PLATE, fine_mim, ("drain_b%d" % bit, "gate_b%d" % bit))
+for nets in FINE_ROW:
+    if nets == ("drain_b0", "gate_b0"):
+        fine_centre = x + FINE_PLATE / 2
+    x = unit(x, FINE_PLATE, fine_mim, nets)
 for index in range(BAND_UNITS):
     x = unit(x, BAND_PLATE, band_mim, ("drain_band", "gate_band"))
 right = x - COLUMN_GAP + 3.0
