@@ -1,0 +1,21 @@
+# Off capacitance of the drawn capacitor bank
+
+## Seen
+
+On the extracted layout, the bank with every switch off reads 365 fF at 8.2 GHz, against 215 fF on the schematic without wire loads and 238 fF in the tank budget, which carried 1 fF on each drain and 10 fF on the tank. The fine LSB falls from 107.7 to 102.1 fF, and the tank at code 4 rises from 646 to 773 fF in the high band and from 2520 to 2585 fF in the low band (capbank_lsb, tt, 2026-12-23).
+
+The extracted bank was also run through blk_capbank from a scratch configuration that gives lna_capbank its layout (tt, ss_hot and ff_cold, 2026-12-23). The high band resonates at 8.2 GHz near code 3.0 at tt, 2.5 at ss_hot and 3.5 at ff_cold, against 4.0 and 3.6 in the budget. The low band centres near code 3.3 at tt and 1.5 at ss_hot, against 3.8 and 2.0, and code 7 at ff_cold tunes it to 4.31 GHz.
+
+| Corner | LSB, schematic | LSB, extracted | Off bank, extracted |
+|---|---|---|---|
+| tt | 107.7 fF | 102.1 fF | 365 fF |
+| ss_hot | 116.6 fF | 110.7 fF | 377 fF |
+| ff_cold | 96.8 fF | 91.5 fF | 354 fF |
+
+## Cause
+
+Each switch drain carries 7 to 8.5 fF of wiring to ground rather than 1 fF. About 4 fF of it is the sidewall coupling between the drain and source strips of the eight-finger switch in Metal1, about 2.3 fF is the Metal5 bottom plate, and about 1 fF is the via stack from Metal1 to Metal5. An off switch adds this to its own off capacitance, in series with the MIM, so every off unit shows 4 to 9 fF more. The tank node has 28 fF to ground, mostly the fringe of the MIM top plates, and 17 fF to the drains.
+
+## Fix
+
+The layout was left as drawn, because the strips and plates are the kit's PCells and the remaining wiring is a few tenths of a femtofarad per unit. The sizes in netlist/lna_capbank.spice are unchanged. Both bands still centre inside the code range at the three corners run, with at least 1.5 codes to spare, but the high band now centres one code lower than the budget planned. The budget's fixed loads and margins should be recomputed with these figures. The extracted bank was not run at ss_cold, where the low band centred near code 1 on the schematic, so that corner is the closest to the end of the range.
