@@ -14,8 +14,8 @@ The extracted bank was also run through blk_capbank from a scratch configuration
 
 ## Cause
 
-Each switch drain carries 7 to 8.5 fF of wiring to ground rather than 1 fF. About 4 fF of it is the sidewall coupling between the drain and source strips of the eight-finger switch in Metal1, about 2.3 fF is the Metal5 bottom plate, and about 1 fF is the via stack from Metal1 to Metal5. An off switch adds this to its own off capacitance, in series with the MIM, so every off unit shows 4 to 9 fF more. The tank node has 28 fF to ground, mostly the fringe of the MIM top plates, and 17 fF to the drains.
+Each switch drain carries 7 to 8.5 fF of wiring to ground rather than 1 fF. About 4 fF of it is the sidewall coupling between the drain and source strips of the eight-finger switch in Metal1, about 2.3 fF is the Metal5 bottom plate, and about 1 fF is the via stack from Metal1 to Metal5. An off switch adds this to its own off capacitance, in series with the MIM, so an off fine unit shows about 7 fF more and an off band unit about 9 fF more. The tank node has 28 fF to ground, mostly the fringe of the MIM top plates, and 17 fF to the drains.
 
 ## Fix
 
-The layout was left as drawn, because the strips and plates are the kit's PCells and the remaining wiring is a few tenths of a femtofarad per unit. The sizes in netlist/lna_capbank.spice are unchanged. Both bands still centre inside the code range at the three corners run, with at least 1.5 codes to spare, but the high band now centres one code lower than the budget planned. The budget's fixed loads and margins should be recomputed with these figures. The extracted bank was not run at ss_cold, where the low band centred near code 1 on the schematic, so that corner is the closest to the end of the range.
+The layout was left as drawn, because the strips and plates are the kit's PCells and the remaining wiring is a few tenths of a femtofarad per unit. The sizes in netlist/lna_capbank.spice are unchanged. Both bands still centre inside the code range at the three corners run, with at least one code to spare (the low band at ff_cold centres near code 5.9), but the high band now centres one code lower than the budget planned. The budget's fixed loads and margins should be recomputed with these figures. The extracted bank was not run at ss_cold, where the low band centred near code 1 on the schematic, so that corner is the closest to the end of the range.
