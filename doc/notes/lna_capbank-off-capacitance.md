@@ -6,6 +6,17 @@ On the extracted layout, the bank with every switch off reads 365 fF at 8.2 GHz,
 
 The extracted bank was also run through blk_capbank from a scratch configuration that gives lna_capbank its layout (tt, ss_hot and ff_cold, 2026-12-23). The high band resonates at 8.2 GHz near code 3.0 at tt, 2.5 at ss_hot and 3.5 at ff_cold, against 4.0 and 3.6 in the budget. The low band centres near code 3.3 at tt and 1.5 at ss_hot, against 3.8 and 2.0, and code 7 at ff_cold tunes it to 4.31 GHz.
 
+In rf_high and rf_low with the extracted bank and the other blocks on their schematics (2026-12-23), the best code at the tone moves as below. The schematic column is netlist/lna_capbank.spice without its former wire loads. At both slow corners the low band's best code is now at the end of the range, where codes 0 and 1 differ by 0.03 dB.
+
+| Band, corner | Best code, schematic | Best code, extracted |
+|---|---|---|
+| High, tt | 4 | 2 |
+| High, ss_hot | 3 | 2 |
+| Low, ss_hot | 1 | 0 |
+| Low, ss_cold | 1 | 0 |
+| Low, ff_hot | 6 | 5 |
+| Low, ff_cold | 6 | 5 |
+
 | Corner | LSB, schematic | LSB, extracted | Off bank, extracted |
 |---|---|---|---|
 | tt | 107.7 fF | 102.1 fF | 365 fF |
@@ -18,4 +29,4 @@ Each switch drain carries 7 to 8.5 fF of wiring to ground rather than 1 fF. Abou
 
 ## Fix
 
-The layout was left as drawn, because the strips and plates are the kit's PCells and the remaining wiring is a few tenths of a femtofarad per unit. The sizes in netlist/lna_capbank.spice are unchanged. Both bands still centre inside the code range at the three corners run, with at least one code to spare (the low band at ff_cold centres near code 5.9), but the high band now centres one code lower than the budget planned. The budget's fixed loads and margins should be recomputed with these figures. The extracted bank was not run at ss_cold, where the low band centred near code 1 on the schematic, so that corner is the closest to the end of the range.
+The layout was left as drawn, because the strips and plates are the kit's PCells and the remaining wiring is a few tenths of a femtofarad per unit. The sizes in netlist/lna_capbank.spice are unchanged. In blk_capbank both bands still centre inside the code range, but the high band centres one code lower than the budget planned, and in the whole circuit the low band's best code reaches code 0 at ss_hot and ss_cold. The budget's fixed loads and margins should be recomputed with these figures. Band MIMs of 12.6 um instead of 12.9 um would take about 90 fF from the band branch at ss_hot and move the low band up by nearly one code. That estimate was not simulated, and the change was not made, because it moves the tank budget and the calibrated codes of the whole circuit.
