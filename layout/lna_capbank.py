@@ -48,6 +48,7 @@ STAGES = [("code0", "drain_b0"), ("drain_b0", "gate_b0"),
           ("band", "gate_band"), ("gate_band", "drain_band")]
 STAGE_X0 = -20.0
 STAGE_PITCH = 2.4
+STAGE_TAP = 18.4
 PMOS_Y = 1.7
 VDD_RAIL = (3.4, 4.7)
 
@@ -140,8 +141,8 @@ resistor = ly.create_cell("rhigh", "SG13_dev", {"w": "0.5u", "l": "13u"})
 switch_tap = ly.create_cell("ptap1", "SG13_dev", {"w": "4u", "l": "1u"})
 nmos_min = ly.create_cell("nmos", "SG13_dev", {"w": "0.5u", "l": "0.13u", "ng": 1})
 pmos_min = ly.create_cell("pmos", "SG13_dev", {"w": "1u", "l": "0.13u", "ng": 1})
-stage_ptap = ly.create_cell("ptap1", "SG13_dev", {"w": "18.4u", "l": "1u"})
-stage_ntap = ly.create_cell("ntap1", "SG13_dev", {"w": "18.4u", "l": "1u"})
+stage_ptap = ly.create_cell("ptap1", "SG13_dev", {"w": "%gu" % STAGE_TAP, "l": "1u"})
+stage_ntap = ly.create_cell("ntap1", "SG13_dev", {"w": "%gu" % STAGE_TAP, "l": "1u"})
 
 
 def unit(x0, plate, mim, nets):
@@ -226,7 +227,7 @@ label(2, "gnd", fine_centre - 1.0, STRAP[0] + 0.2, fine_centre + 1.0, STRAP[1] -
 place(stage_ptap, STAGE_X0 - 0.4, STRAP[0] + 0.75)
 place(stage_ntap, STAGE_X0 - 0.4, VDD_RAIL[0] + 0.15)
 last = STAGE_X0 + (len(STAGES) - 1) * STAGE_PITCH
-box(NWELL, STAGE_X0 - 0.64, PMOS_Y - 0.31, STAGE_X0 + 18.24, VDD_RAIL[1] + 0.09)
+box(NWELL, STAGE_X0 - 0.64, PMOS_Y - 0.31, STAGE_X0 - 0.16 + STAGE_TAP, VDD_RAIL[1] + 0.09)
 metal(1, left, VDD_RAIL[0], last + 1.4, VDD_RAIL[1])
 label(1, "vdd_logic", STAGE_X0, VDD_RAIL[0] + 0.2, STAGE_X0 + 2.0, VDD_RAIL[1] - 0.2)
 gap = (0.95, 1.25)
@@ -264,3 +265,6 @@ for net in TRACKS:
     metal(3, left, y - 0.2, right, y + 0.2)
 
 ly.write(output)
+size = top.dbbox()
+print("lna_capbank: %d fine and %d band units, %.1f x %.1f um, written to %s"
+      % (sum(1 for nets in FINE_ROW if nets), BAND_UNITS, size.width(), size.height(), output))
