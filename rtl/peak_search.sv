@@ -88,7 +88,7 @@ module peak_search (
             code      <= FIRST_CODE;
             sample    <= 1'b1;
             busy      <= 1'b1;
-            tone_armed <= 1'b0;
+            tone_armed <= !tone_sync;
             state     <= WAIT_TONE;
           end
 
@@ -96,11 +96,13 @@ module peak_search (
         // sample stays high from here to the end of code 4's window, so held
         // tracks env from any starting level rather than from one 20 ns window.
         // A tone_ready left high from the previous band must not start the
-        // search before the source has retuned, so it has to be seen low first.
+        // search before the source has retuned, so it has to be seen low at
+        // or after the edge that takes the new band. A system that drops
+        // tone_ready with its band change passes both synchronisers together.
         WAIT_TONE:
           if (band_sync != band_on) begin
             band_on    <= band_sync;
-            tone_armed <= 1'b0;
+            tone_armed <= !tone_sync;
           end else if (!tone_sync) begin
             tone_armed <= 1'b1;
           end else if (tone_armed) begin
