@@ -23,7 +23,7 @@ NWELL = (31, 0)
 
 # Unit column geometry, relative to the column origin
 FINE_PLATE = 10.2        # Metal5 of a 9 um MIM
-BAND_PLATE = 14.1        # Metal5 of a 12.9 um MIM
+BAND_PLATE = 13.7        # Metal5 of a 12.5 um MIM
 COLUMN_GAP = 3.6         # resistors and space to the next plate
 SWITCH_WIDTH = 4.38
 FINGER_PITCH = 1.02
@@ -135,7 +135,7 @@ def via1_at(x, y):
 
 # Unit devices, made once and repeated
 fine_mim = ly.create_cell("cmim", "SG13_dev", {"w": "9u", "l": "9u"})
-band_mim = ly.create_cell("cmim", "SG13_dev", {"w": "12.9u", "l": "12.9u"})
+band_mim = ly.create_cell("cmim", "SG13_dev", {"w": "12.5u", "l": "12.5u"})
 switch = ly.create_cell("nmos", "SG13_dev", {"w": "40u", "l": "0.13u", "ng": 8})
 resistor = ly.create_cell("rhigh", "SG13_dev", {"w": "0.5u", "l": "13u"})
 switch_tap = ly.create_cell("ptap1", "SG13_dev", {"w": "4u", "l": "1u"})

@@ -64,35 +64,35 @@ xrdf23 df23 drain_b2 gnd rhigh w=0.5u l=13u
 * Band branch units
 * Eight 12.9 um MIMs (252 fF) on the unit switch give 1.86 pF net, Q of 8.9 at 4.4 GHz.
 * Splitting the branch keeps each gate RC near 4 ns and each drain RC near 16 ns.
-xcb0 tank db0 cap_cmim w=12.9u l=12.9u
+xcb0 tank db0 cap_cmim w=12.5u l=12.5u
 xmb0 db0 gb0 gnd gnd sg13_lv_nmos w=40u l=0.13u ng=8
 xrgb0 gb0 gate_band gnd rhigh w=0.5u l=13u
 xrdb0 db0 drain_band gnd rhigh w=0.5u l=13u
-xcb1 tank db1 cap_cmim w=12.9u l=12.9u
+xcb1 tank db1 cap_cmim w=12.5u l=12.5u
 xmb1 db1 gb1 gnd gnd sg13_lv_nmos w=40u l=0.13u ng=8
 xrgb1 gb1 gate_band gnd rhigh w=0.5u l=13u
 xrdb1 db1 drain_band gnd rhigh w=0.5u l=13u
-xcb2 tank db2 cap_cmim w=12.9u l=12.9u
+xcb2 tank db2 cap_cmim w=12.5u l=12.5u
 xmb2 db2 gb2 gnd gnd sg13_lv_nmos w=40u l=0.13u ng=8
 xrgb2 gb2 gate_band gnd rhigh w=0.5u l=13u
 xrdb2 db2 drain_band gnd rhigh w=0.5u l=13u
-xcb3 tank db3 cap_cmim w=12.9u l=12.9u
+xcb3 tank db3 cap_cmim w=12.5u l=12.5u
 xmb3 db3 gb3 gnd gnd sg13_lv_nmos w=40u l=0.13u ng=8
 xrgb3 gb3 gate_band gnd rhigh w=0.5u l=13u
 xrdb3 db3 drain_band gnd rhigh w=0.5u l=13u
-xcb4 tank db4 cap_cmim w=12.9u l=12.9u
+xcb4 tank db4 cap_cmim w=12.5u l=12.5u
 xmb4 db4 gb4 gnd gnd sg13_lv_nmos w=40u l=0.13u ng=8
 xrgb4 gb4 gate_band gnd rhigh w=0.5u l=13u
 xrdb4 db4 drain_band gnd rhigh w=0.5u l=13u
-xcb5 tank db5 cap_cmim w=12.9u l=12.9u
+xcb5 tank db5 cap_cmim w=12.5u l=12.5u
 xmb5 db5 gb5 gnd gnd sg13_lv_nmos w=40u l=0.13u ng=8
 xrgb5 gb5 gate_band gnd rhigh w=0.5u l=13u
 xrdb5 db5 drain_band gnd rhigh w=0.5u l=13u
-xcb6 tank db6 cap_cmim w=12.9u l=12.9u
+xcb6 tank db6 cap_cmim w=12.5u l=12.5u
 xmb6 db6 gb6 gnd gnd sg13_lv_nmos w=40u l=0.13u ng=8
 xrgb6 gb6 gate_band gnd rhigh w=0.5u l=13u
 xrdb6 db6 drain_band gnd rhigh w=0.5u l=13u
-xcb7 tank db7 cap_cmim w=12.9u l=12.9u
+xcb7 tank db7 cap_cmim w=12.5u l=12.5u
 xmb7 db7 gb7 gnd gnd sg13_lv_nmos w=40u l=0.13u ng=8
 xrgb7 gb7 gate_band gnd rhigh w=0.5u l=13u
 xrdb7 db7 drain_band gnd rhigh w=0.5u l=13u

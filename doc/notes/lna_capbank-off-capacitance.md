@@ -29,4 +29,6 @@ Each switch drain carries 7 to 8.5 fF of wiring to ground rather than 1 fF. Abou
 
 ## Fix
 
-The layout was left as drawn, because the strips and plates are the kit's PCells and the remaining wiring is a few tenths of a femtofarad per unit. The sizes in netlist/lna_capbank.spice are unchanged. In blk_capbank both bands still centre inside the code range, but the high band centres one code lower than the budget planned, and in the whole circuit the low band's best code reaches code 0 at ss_hot and ss_cold. The budget's fixed loads and margins should be recomputed with these figures. Band MIMs of 12.6 um instead of 12.9 um would take about 90 fF from the band branch at ss_hot and move the low band up by nearly one code. That estimate was not simulated, and the change was not made, because it moves the tank budget and the calibrated codes of the whole circuit.
+The layout was left as drawn, because the strips and plates are the kit's PCells and the remaining wiring is a few tenths of a femtofarad per unit. The band MIMs were cut from 12.9 to 12.5 um, in netlist/lna_capbank.spice and in layout/lna_capbank.py, which takes about 120 fF from the band branch and moves the low band up by one code. In rf_low with both blocks drawn (every corner, 2026-12-23) the best code at 4.4 GHz is now 3 and 4 (equal) at tt, 1 at ss_hot and ss_cold, and 6 at ff_hot and ff_cold, so every corner keeps at least one code on each side of its best.
+
+The high band was not moved. Its best code in rf_high with both blocks drawn is 2 at tt, ss_hot and ss_cold and 3 at ff_hot and ff_cold. Raising it by one code would need about 105 fF less fixed capacitance or a 15% smaller L_T, which would cost gain in both bands. Two codes remain below the slowest corner's best, and each is a 7% step of f0, which covers the low band's MIM spread with room to spare.
