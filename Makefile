@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 CORNER ?= tt
 
-.PHONY: all venv test signoff layout clean sim-%
+.PHONY: all venv test signoff layout crossings clean sim-%
 
 KLAYOUT ?= klayout
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/lna_*.py))
@@ -42,6 +42,13 @@ signoff: all venv
 # Run one bench at one corner, e.g. make sim-rf_high CORNER=ss_hot
 sim-%: all venv
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/uwb_lna.toml $* --corner $(CORNER) --samples 0
+
+# Run every block bench at the crossings of the ranges, outside CI
+CROSSINGS := slow_cold,fast_hot_low,slow_passives_best,fast_passives_worst
+CROSSING_BENCHES := blk_cascode blk_bias blk_bias_step blk_buffer blk_capbank blk_detector blk_sample_hold blk_comparator blk_cosim
+crossings: all venv
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim crossings/uwb_lna_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings > build/crossings.log 2>&1; \
+	  status=$$?; cat build/crossings.log; exit $$status
 
 clean:
 	rm -rf build
