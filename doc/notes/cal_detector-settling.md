@@ -8,3 +8,7 @@ Two time constants were longer than the 2 ns filter. The rectifier base was bias
 
 ## Fix
 The rectifier base resistor was cut to 10 kohm (1.5 ns), the preamp now runs at a fixed current from its emitter sink, and the filter resistor was cut from 1 kohm to 785 ohm so that the filter with the rectifier's source resistance settles like a 2.6 ns pole. In blk_detector a 1 dB or 3 dB step settled to 1 mV in 8 to 15 ns over the five corners, with the slowest at ss_hot. The rectifier base is now fed from a divider of 22 kohm (see calibration-env-range.md), a 3.3 ns pole, and a step settles in 12.0 ns at tt and 16.0 ns at ss_hot.
+
+## Second fix
+
+The 3.3 ns pole at the rectifier base and the 785 ohm filter still left env 1.0 to 1.5 mV short of its level at the compare at ss_hot. The divider is now 5.5 and 35 kohm of rppd (4.7 kohm at the base, a 0.7 ns pole with the coupling MIM), and lna_bias feeds vb_det 120 uA so that its level holds with the divider's 27 uA. An rhigh divider of the same value built from four parallel legs cost 3 mV/dB of slope, so the divider is rppd. The filter resistor is 540 ohm. In blk_detector (2026-12-23) a 1 dB step at 8.2 GHz settles to 1 mV in 9.5 ns at tt, 11.9 ns at ss_hot and 10.9 ns at ss_cold, against 12.0, 16.0 and 14.1 ns before. The ripple at 4.4 GHz rises to 0.8 mV at tt, and the slope is 25.2 mV/dB at tt and 21.3 mV/dB at ss_hot.
