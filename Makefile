@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 CORNER ?= tt
 
-.PHONY: all venv test signoff layout crossings clean sim-%
+.PHONY: all venv test signoff layout plots crossings clean sim-%
 
 KLAYOUT ?= klayout
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/lna_*.py))
@@ -23,6 +23,12 @@ layout: $(LAYOUTS)
 build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $< -rd output=$@
+
+# Draw the layout plots of the datasheet (committed, made here)
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+plots: layout
+	$(KLAYOUT_PYTHON) doc/plots/layout_png.py lna_cascode --width 600
+	$(KLAYOUT_PYTHON) doc/plots/layout_png.py lna_capbank --width 1400
 
 # Make the Python environment of the measurement scripts
 venv: $(VENV)/.done
