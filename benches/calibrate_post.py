@@ -156,6 +156,7 @@ def figures(table, frequency, pin_dbm, vdd_logic, vcc):
         "sim_ns": time[-1] * 1e9,
         "time_points": len(time),
         **{f"gain_code{value}_db": gains[value] for value in sorted(gains)},
+        **{f"env_code{value}_v": levels[value] for value in sorted(levels)},
     }
 
 

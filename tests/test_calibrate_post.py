@@ -81,6 +81,7 @@ def test_known_gains_and_error():
     assert result["spread_db"] == pytest.approx(6.5, abs=0.02)
     assert result["code"] == 4 and result["best_code"] == 3
     assert result["slope_mv_per_db"] == pytest.approx(15.0, rel=0.01)
+    assert result["env_code3_v"] - result["env_code4_v"] == pytest.approx(0.015 * 0.5, abs=1e-4)
     assert result["power_mw"] == pytest.approx(1.5 * 12 + 1.2 * 0.2, rel=1e-6)
 
 
