@@ -2,8 +2,8 @@
 .subckt cal_comparator inp inn clk out vdd_logic gnd
 
 * clock phases
-* The input switches open one gate after clk rises, and the tail switch
-* turns on two gates later. At the end the reset comes first and the
+* The input switches open one gate after clk rises, and the drain resets
+* release two gates later. At the end the reset comes first and the
 * switches close after the slow inverter.
 xmclk_p clkb clk vdd_logic vdd_logic sg13_lv_pmos w=2u l=0.13u ng=1
 xmclk_n clkb clk gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
@@ -13,8 +13,8 @@ xmlate_p clkb_late clk_d1 vdd_logic vdd_logic sg13_lv_pmos w=4u l=0.13u ng=1
 xmlate_n clkb_late clk_d1 gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1
 
 * slow inverter, about 1.5 ns at typical
-* The switches must stay open until the reset has pulled cs down, or the
-* pair's gate charge spills onto held and lifts it above the hold switch.
+* The switches must stay open until the reset has pulled dp and dn down, or
+* the pair's gate charge spills onto held and lifts it above the hold switch.
 xmdel3_p clk_d3 clkb_late vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=1.5u ng=1
 xmdel3_n clk_d3 clkb_late gnd gnd sg13_lv_nmos w=0.3u l=1.5u ng=1
 xcdel3 clk_d3 gnd cap_cmim w=5u l=5u
@@ -29,9 +29,9 @@ xmiso_n2 iso clk_d3 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
 * env is driven and held is not, so a kick taken straight from both would
 * decay on env alone and appear as a difference. During a compare both
 * gates float on equal MIMs instead, and the kick is common mode. The gate
-* charge returns when the pair resets, so held keeps its level.
-* The 10 um switches give 1.8 kohm at 0.48 V and ss_cold, so the gates
-* follow within 1.2 ns.
+* charge returns when the drains reset, so held keeps its level.
+* The 10 um switches give 1.8 kohm at 0.48 V and ss_cold, a time constant
+* of 2.3 ns with the gate's 1.25 pF.
 xmiso_inp inp iso gp gnd sg13_lv_nmos w=10u l=0.13u ng=2
 xmiso_inn inn iso gn gnd sg13_lv_nmos w=10u l=0.13u ng=2
 xcg_p gp gnd cap_cmim w=18.3u l=18.3u
@@ -39,51 +39,63 @@ xcg_n gn gnd cap_cmim w=18.3u l=18.3u
 
 * designed threshold
 * Once the switches are open, thr_clk rises by vdd_logic and lifts gn
-* through 2.1 fF (the smallest MIM) against about 0.67 pF, so inp must exceed inn by about
-* 4 mV to win. The step is a MIM ratio times the supply, so it holds over
-* temperature and process. thr_clk falls back while the switches are still
-* open, so held keeps its charge. gp carries the same MIM to ground to keep
-* both gates' capacitance equal.
+* through 4.6 fF against about 1.25 pF (the gate MIM and the pair's gate),
+* so inp must exceed inn by about 4.4 mV to win. The step is a MIM ratio
+* times the supply, and it moves by less than the pair's gate capacitance
+* does over corners and levels. thr_clk falls back while the switches are
+* still open, so held keeps its charge. gp carries the same MIM to ground
+* to keep both gates' capacitance equal.
 xmthr_p thr_clk clkb_late vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1
 xmthr_n thr_clk clkb_late gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
-xc_thr gn thr_clk cap_cmim w=1.14u l=1.14u
-xc_bal gp gnd cap_cmim w=1.14u l=1.14u
+xc_thr gn thr_clk cap_cmim w=1.75u l=1.75u
+xc_bal gp gnd cap_cmim w=1.75u l=1.75u
 
-* tail switch
-* No current source is needed, because the threshold does not rest on the
-* pair's gm/Id. The full switch leaves about 120 mV of overdrive for env at
-* 0.50 V at ss_cold.
-xmtail_sw cs clkb_late vdd_logic vdd_logic sg13_lv_pmos w=10u l=0.13u ng=2
+* tail bias, about 5 uA at typical
+xmbias vbias vbias vdd_logic vdd_logic sg13_lv_pmos w=4u l=1u ng=1
+xrbias vbias gnd gnd rppd w=0.5u l=270u
+xcbias vbias vdd_logic cap_cmim w=10u l=10u
 
-* input pair, 20 um2 each
-* Vt mismatch alone gives 2.1 mV at 3 sigma.
-xm_inp dp gp cs cs sg13_lv_pmos w=40u l=0.5u ng=16
-xm_inn dn gn cs cs sg13_lv_pmos w=40u l=0.5u ng=16
+* tail current source, twelve times the bias, always on
+* A switched tail left the pair at 0.5 V of overdrive, where its gm/Id and
+* so its gain ahead of the latch were too low, and cs swung by the full
+* supply into the floating gates. The pair now runs in moderate inversion
+* at a steady cs, and its 60 uA go to ground through the drain resets
+* between compares. cs follows the mean of the two gates, so held follows
+* env by about 5% through the inn gate while the switches are closed. This
+* returns when env does and leaves no charge behind.
+xmtail cs vbias vdd_logic vdd_logic sg13_lv_pmos w=48u l=1u ng=4
 
-* integration capacitors, equal on both sides
-xc_dp dp gnd cap_cmim w=6u l=6u
-xc_dn dn gnd cap_cmim w=6u l=6u
+* input pair, 80 um2 each
+* Vt mismatch alone gives 1.0 mV at 3 sigma, and the 0.8 um length keeps
+* the effect of the kit's 2 nm length mismatch below that. The wells sit on vdd_logic,
+* so their capacitance stays off cs, and the body effect raises cs at low
+* env, where the drains need the room to integrate.
+xm_inp dp gp cs vdd_logic sg13_lv_pmos w=100u l=0.8u ng=20
+xm_inn dn gn cs vdd_logic sg13_lv_pmos w=100u l=0.8u ng=20
 
 * latch
-xm_latp_p outp outn dp vdd_logic sg13_lv_pmos w=2u l=0.13u ng=1
-xm_latp_n outn outp dn vdd_logic sg13_lv_pmos w=2u l=0.13u ng=1
-xm_latn_p outp outn gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
-xm_latn_n outn outp gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
+* The pair divides the latch's mismatch by about 7, and these sizes bring
+* it down to that of the pair. The PMOS wells sit on cs, so the drains' trip
+* point follows the room that the pair leaves them, which is least at low
+* env.
+xm_latp_p outp outn dp cs sg13_lv_pmos w=8u l=0.26u ng=1
+xm_latp_n outn outp dn cs sg13_lv_pmos w=8u l=0.26u ng=1
+xm_latn_p outp outn gnd gnd sg13_lv_nmos w=4u l=0.26u ng=1
+xm_latn_n outn outp gnd gnd sg13_lv_nmos w=4u l=0.26u ng=1
 
 * reset to ground
-* cs is reset too, so every compare starts from the same state and leaves no
-* env-dependent charge on held through the pair's gate capacitance.
-xm_rst_cs cs clkb_late gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1
-xm_rst_dp dp clkb_late gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
-xm_rst_dn dn clkb_late gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
+* The drain resets carry the pair's 30 uA each between compares and hold
+* dp and dn within 20 mV of ground.
+xm_rst_dp dp clkb_late gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
+xm_rst_dn dn clkb_late gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
 xm_rst_op outp clkb_late gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
 xm_rst_on outn clkb_late gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* equal output loads
-xm_inv_p_p set_n outn vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1
-xm_inv_p_n set_n outn gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
-xm_inv_n_p clear_n outp vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1
-xm_inv_n_n clear_n outp gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
+* equal output loads, long enough that their length mismatch stays small
+xm_inv_p_p set_n outn vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.26u ng=1
+xm_inv_p_n set_n outn gnd gnd sg13_lv_nmos w=0.5u l=0.26u ng=1
+xm_inv_n_p clear_n outp vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.26u ng=1
+xm_inv_n_n clear_n outp gnd gnd sg13_lv_nmos w=0.5u l=0.26u ng=1
 
 * SR latch, NAND, holds while both StrongARM outputs sit low in reset
 xm_q_p1 q set_n vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1

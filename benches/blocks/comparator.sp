@@ -1,4 +1,4 @@
-Comparator threshold, decision time and kick
+Comparator threshold, win at each env level, decision time and kick
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../../netlist/cal_comparator.spice
 .include ../../netlist/cal_sample_hold.spice
@@ -7,77 +7,110 @@ Comparator threshold, decision time and kick
 vlogic vdd_logic 0 {vdd_logic}
 
 * env stand-in: level through the filter resistor into the 2 pF filter MIM
-* Three segments of 1.8 us at 0.25, 0.38 and 0.50 V. Each holds its level
-* while held samples it, then ramps 8 mV in 1.6 us, 0.1 mV a compare.
-venv env_source 0 pwl(0 0.25 60n 0.25 1660n 0.258
-+ 1800n 0.258 1800.1n 0.38 1860n 0.38 3460n 0.388
-+ 3600n 0.388 3600.1n 0.50 3660n 0.50 5260n 0.508 5400n 0.508)
+* Four segments of 1.1 us at 0.15, 0.25, 0.38 and 0.50 V. Each holds its
+* level while held samples it, then ramps 10 mV in 1 us, 0.2 mV a compare.
+venv env_source 0 pwl(0 0.15 80n 0.15 1080n 0.16
++ 1100n 0.16 1100.1n 0.25 1180n 0.25 2180n 0.26
++ 2200n 0.26 2200.1n 0.38 2280n 0.38 3280n 0.39
++ 3300n 0.39 3300.1n 0.50 3380n 0.50 4380n 0.51 4420n 0.51)
 xrenv env_source env 0 rppd w=1u l=3.8u
 xcenv env 0 cap_cmim w=36.5u l=36.5u
 
-* held comes from the sample-and-hold, sampled once a segment. The first
-* window starts at 0 so that held reaches env from its operating point.
-vsample sample_source 0 pwl(0 {vdd_logic} 58n {vdd_logic} 58.1n 0
-+ 1820n 0 1820.1n {vdd_logic} 1858n {vdd_logic} 1858.1n 0
-+ 3620n 0 3620.1n {vdd_logic} 3658n {vdd_logic} 3658.1n 0)
+* held comes from the sample-and-hold, sampled once a segment
+* As in the search, no compare falls inside a sample window, and the first
+* compare comes 25 ns after it. The first window starts at 0 so that held
+* reaches env from its operating point.
+vsample sample_source 0 pwl(0 {vdd_logic} 60n {vdd_logic} 60.1n 0
++ 1120n 0 1120.1n {vdd_logic} 1160n {vdd_logic} 1160.1n 0
++ 2220n 0 2220.1n {vdd_logic} 2260n {vdd_logic} 2260.1n 0
++ 3320n 0 3320.1n {vdd_logic} 3360n {vdd_logic} 3360.1n 0)
 rsample sample_source sample_in 200
 xbuf_sample sample sample_in vdd_logic 0 sg13g2_buf_1
 xsh env held sample vdd_logic 0 cal_sample_hold
 
-* compare every 20 ns, 10 ns high, through a standard-cell buffer
-vcompare compare_source 0 pulse(0 {vdd_logic} 5n 100p 100p 9.9n 20n)
-rcompare compare_source compare_in 200
-xbuf_compare compare compare_in vdd_logic 0 sg13g2_buf_1
+* compare every 20 ns, 10 ns high, gated off for the first 80 ns of each
+* segment, through a standard-cell AND
+vclock clock_source 0 pulse(0 {vdd_logic} 5n 100p 100p 9.9n 20n)
+venable enable_source 0 pwl(0 0 80n 0 80.1n {vdd_logic}
++ 1100n {vdd_logic} 1100.1n 0 1180n 0 1180.1n {vdd_logic}
++ 2200n {vdd_logic} 2200.1n 0 2280n 0 2280.1n {vdd_logic}
++ 3300n {vdd_logic} 3300.1n 0 3380n 0 3380.1n {vdd_logic})
+rclock clock_source clock_in 200
+renable enable_source enable_in 200
+xand_compare compare clock_in enable_in vdd_logic 0 sg13g2_and2_1
 
 xdut env held compare out vdd_logic 0 cal_comparator
 xbuf_out out_logic out vdd_logic 0 sg13g2_buf_1
 
 .control
 save env held compare out vlogic#branch
-tran 0.1n 5400n
+tran 0.1n 4420n
 let half = logic_supply / 2
+let period = 20n
+let compares = 51
+let levels = vector(4)
+let segment_start = levels * 1100n
+let wins = levels * 0
+let threshold = levels * 0
+let decision = levels * 0
 
-* first win of each segment and the input just before its compare
-meas tran t_win_low when v(out)=$&half rise=1 td=60n
-meas tran t_win_mid when v(out)=$&half rise=1 td=1860n
-meas tran t_win_high when v(out)=$&half rise=1 td=3660n
-let t_edge_low = 5.05n + floor((t_win_low - 5.05n) / 20n) * 20n
-let t_edge_mid = 5.05n + floor((t_win_mid - 5.05n) / 20n) * 20n
-let t_edge_high = 5.05n + floor((t_win_high - 5.05n) / 20n) * 20n
-let t_read_low = t_edge_low - 0.3n
-let t_read_mid = t_edge_mid - 0.3n
-let t_read_high = t_edge_high - 0.3n
-meas tran env_low find v(env) at=$&t_read_low
-meas tran held_low find v(held) at=$&t_read_low
-meas tran env_mid find v(env) at=$&t_read_mid
-meas tran held_mid find v(held) at=$&t_read_mid
-meas tran env_high find v(env) at=$&t_read_high
-meas tran held_high find v(held) at=$&t_read_high
-let threshold_low_mv = (env_low - held_low) * 1000
-let threshold_mv = (env_mid - held_mid) * 1000
-let threshold_high_mv = (env_high - held_high) * 1000
+* count the winning compares of each ramp
+* Each result holds on out from the end of its compare to the end of the
+* next one, so the integral over 51 periods counts the wins. The ramp only
+* rises, so the wins are the last ones and the first of them marks the
+* threshold.
+let level = 0
+while level lt 4
+  let first_edge = segment_start[level] + 85n
+  let count_from = first_edge + 9.9n
+  let count_to = count_from + compares * period
+  meas tran high_time integ v(out) from=$&count_from to=$&count_to
+  let win_count = floor(high_time / (logic_supply * period) + 0.5)
+  let wins[level] = win_count
+  let first_win = compares - win_count
+  if first_win gt compares - 1
+    let first_win = compares - 1
+  end
+  let t_read = first_edge + first_win * period + 0.05n - 0.3n
+  meas tran env_read find v(env) at=$&t_read
+  meas tran held_read find v(held) at=$&t_read
+  let threshold[level] = (env_read - held_read) * 1000
+  if win_count eq 0
+    let threshold[level] = threshold[level] + 0.2
+  end
 
-* decision time at the first win, the slowest case
-let decision_low_ps = (t_win_low - t_edge_low) / 1p
-let decision_mid_ps = (t_win_mid - t_edge_mid) / 1p
-let decision_high_ps = (t_win_high - t_edge_high) / 1p
-let decision_ps = decision_low_ps
-if decision_mid_ps gt decision_ps
-  let decision_ps = decision_mid_ps
+  * decision time of the first win, measured only where the compare before it lost
+  if (win_count gt 0) and (win_count lt compares)
+    let t_from = t_read - 0.7n
+    meas tran t_win when v(out)=$&half rise=1 td=$&t_from
+    let decision[level] = (t_win - t_read - 0.3n) / 1p
+  end
+  let level = level + 1
 end
-if decision_high_ps gt decision_ps
-  let decision_ps = decision_high_ps
-end
+
+let win_015 = wins[0] gt 0
+let win_025 = wins[1] gt 0
+let win_038 = wins[2] gt 0
+let win_050 = wins[3] gt 0
+let levels_without_win = 4 - win_015 - win_025 - win_038 - win_050
+let threshold_015_mv = threshold[0]
+let threshold_025_mv = threshold[1]
+let threshold_038_mv = threshold[2]
+let threshold_050_mv = threshold[3]
+let threshold_mv = threshold[2]
+let threshold_min_mv = vecmin(threshold)
+let threshold_max_mv = vecmax(threshold)
+let decision_ps = vecmax(decision)
 
 * kick of the first compare after held is sampled at 0.38 V, and what it
 * leaves on held
-meas tran env_rest find v(env) at=1864.7n
-meas tran held_rest find v(held) at=1864.7n
-meas tran env_peak max v(env) from=1865n to=1884n
-meas tran env_dip min v(env) from=1865n to=1884n
-meas tran held_peak max v(held) from=1865n to=1884n
-meas tran held_dip min v(held) from=1865n to=1884n
-meas tran held_back find v(held) at=1884.7n
+meas tran env_rest find v(env) at=2284.7n
+meas tran held_rest find v(held) at=2284.7n
+meas tran env_peak max v(env) from=2285n to=2304n
+meas tran env_dip min v(env) from=2285n to=2304n
+meas tran held_peak max v(held) from=2285n to=2304n
+meas tran held_dip min v(held) from=2285n to=2304n
+meas tran held_back find v(held) at=2304.7n
 let kick_inp_mv = (env_peak - env_rest) * 1000
 if (env_rest - env_dip) gt (env_peak - env_rest)
   let kick_inp_mv = (env_dip - env_rest) * 1000
@@ -88,10 +121,12 @@ if (held_rest - held_dip) gt (held_peak - held_rest)
 end
 let kick_residual_mv = (held_back - held_rest) * 1000
 
-meas tran logic_current avg i(vlogic) from=0 to=5400n
+meas tran logic_current avg i(vlogic) from=0 to=4420n
 let power_uw = -logic_current * logic_supply / 1u
 
-print threshold_low_mv threshold_mv threshold_high_mv decision_ps
+print win_015 win_025 win_038 win_050 levels_without_win
+print threshold_015_mv threshold_025_mv threshold_038_mv threshold_050_mv
+print threshold_mv threshold_min_mv threshold_max_mv decision_ps
 print kick_inp_mv kick_inn_mv kick_residual_mv power_uw
 .endc
 .end
