@@ -8,7 +8,7 @@ The two figures have different sources.
 
 The step comes from the comparator's input switches. As they close at the end of a compare, they pull electrons from env and held into their channels and lift both by about 3.5 mV at ff_hot and 0.25 V (a scratch run of the same testbench that saved the gate and input nodes). env recovers through its filter resistor with a time constant of about 5 ns while the hold switch is closed. The old testbench compared every 20 ns through the sample window, so its window closed only 1 ns after the switches of the last compare had closed, and held kept the lift. The 10 um switches carry 2.5 times the channel charge of the 4 um ones, which is why the step grew when they were widened. In the search a window always closes 20 ns after the compare that started it (two cycles of SAMPLE), so the lift has decayed to under 0.1 mV there.
 
-The creep is gate leakage onto held, and it does not depend on the compares. In scratch runs at ff_hot with env at 0.25 V and held floating, held rose by 25.6 uV every 20 ns (1.3 mV/us) with no compare at all. Removing the sample-and-hold's held-side NMOS dummy cut this to 6 uV, and narrowing the comparator's input switches from 10 um to 4 um cut another 3 uV. The dummy (14 um) and the switch (10 um) keep their gates at vdd_logic while they touch held, and at 125 C their thin oxide passes about 2 nA into it. Both devices grew with the widening.
+The creep is gate leakage onto held, and it does not depend on the compares. In scratch runs at ff_hot with env at 0.25 V and held floating, held rose by 25.6 uV every 20 ns (1.3 mV/us) with the comparator connected and no compare at all, and by 25.1 uV with compares. The sample-and-hold alone gave 21.8 uV, and 6.0 uV without its held-side NMOS dummy. With the comparator's input switches at 4 um instead of 10 um, 3 uV less. The dummy (14 um) and the switch (10 um) keep their gates at vdd_logic while they touch held, and the dummy alone passes about 2 nA into it. Both devices grew with the widening.
 
 ## Fix
 blk_sample_hold and blk_comparator now close no sample window sooner after a compare than the search does, and blk_comparator no longer compares inside a window. Its first compare comes 25 ns after a window, as the first compare after a sample comes in the search.
