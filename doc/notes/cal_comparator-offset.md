@@ -58,7 +58,7 @@ kick_residual_mv reads 0.17 mV to 0.42 mV over the corners, because the testbenc
 
 The lowest threshold in any sample was 2.57 mV, at 0.15 V. The row comparator_spread bounds the sigma at 0.15 V by 0.666 mV.
 
-`signoff sim signoff/uwb_lna.toml calibrate_high --corner tt`, on the same day and netlists, kept code 3 (the best code) with error_db 0 and a gain of 16.97 dB. Its five mismatch samples kept code 3 in samples 1, 2, 4 and 5, and code 4 in sample 3 (error_db 0.64). In sample 3 env led held by 4.48 mV at code 3's compare, against 5.69 mV without mismatch, so a threshold within its 3-sigma spread of the design's 4.3 mV could not be passed there. The 0.64 dB for 4.48 mV between codes 3 and 4 is a slope of 7 mV/dB, well under the 15 mV/dB that the error budget assumes near the peak.
+`signoff sim signoff/uwb_lna.toml calibrate_high --corner tt`, on the same day and netlists, kept code 3 (the best code) with error_db 0 and a gain of 16.97 dB. Its five mismatch samples kept code 3 in samples 1, 2, 4 and 5, and code 4 in sample 3 (error_db 0.64). In sample 3 env led held by 4.48 mV at code 3's compare, against 5.69 mV without mismatch, which lies inside the threshold's 3-sigma range at 0.38 V (2.9 mV to 5.7 mV), so the budget allows that loss. The 0.64 dB for 4.48 mV between codes 3 and 4 is a slope of 7 mV/dB, well under the 15 mV/dB that the error budget assumes near the peak.
 
 ## Still open
 At ff_hot the threshold falls to 2.84 mV at 0.15 V, below the 3 mV that the design allows. The pair's gate capacitance is part of the divider that sets the threshold, and it is largest at ff_hot, where the tail current is highest, and at low env. A larger threshold MIM would lift it, but at tt and 0.50 V the threshold (4.54 mV), its 3-sigma spread (1.45 mV) and the 1 mV allowed for pedestal, droop and kick already add up to the 7 mV limit on the effective threshold.
