@@ -36,10 +36,12 @@ xqsink rect_emit vb_sink gnd gnd npn13G2 Nx=1
 xchold rect_emit gnd cap_cmim w=18u l=18u
 
 * Filter
-* 540 ohm and 2 pF, with the rectifier's own source resistance of about
-* 450 ohm, settle a 1 dB step to 1 mV in 10 to 12 ns at 8.2 GHz. The ripple
-* stays under 0.25 mV at 8.2 GHz and 0.8 mV at 4.4 GHz.
-xrfilter rect_emit env gnd rppd w=1u l=2u
+* env also carries the comparator's 1.25 pF gate MIM through its input
+* switch, so the 270 ohm and 2 pF with the rectifier's own source resistance
+* of about 450 ohm settle the comparator's gate to 1 mV within 12 ns of a
+* 1 dB step. The ripple on env is up to 0.6 mV at 8.2 GHz and 1.9 mV at
+* 4.4 GHz, and the input switch and gate MIM filter it again.
+xrfilter rect_emit env gnd rppd w=2u l=2u
 xcfilter env gnd cap_cmim w=36.5u l=36.5u
 
 * Estimated wire loads

@@ -1,6 +1,8 @@
 Calibration detector testbench
 .include ../../netlist/lna_bias.spice
 .include ../../netlist/cal_detector.spice
+.include ../../netlist/cal_sample_hold.spice
+.include ../../netlist/cal_comparator.spice
 
 .param f_tone=8.2e9 a_tone=70m
 
@@ -22,13 +24,19 @@ btone emf 0 v = v(vcc) + v(amp)*sin(2*pi*f_tone*time)
 vac emf src dc 0 ac 1
 rtank src tank 80
 
-* Detector, with the sample-and-hold switch and comparator gate on env
+* Detector, loaded by the sample-and-hold and the comparator as between
+* compares in a search: sample low, and the comparator's input switches
+* closed onto its gate MIMs
 xdut tank env vb_sink vb_det vcc_det 0 cal_detector
-xcload env 0 cap_cmim w=3.6u l=3.6u
-xmload vdd_logic env vdd_logic vdd_logic sg13_lv_pmos w=4u l=2.5u ng=1
+vsample sample_source 0 0
+rsample sample_source sample 1k
+vcompare compare_source 0 0
+rcompare compare_source compare 1k
+xhold env held sample vdd_logic 0 cal_sample_hold
+xcmp env held compare cmp vdd_logic 0 cal_comparator
 
 .control
-save env tank src amp vmeter#branch xdut.pre_in xdut.pre_out xdut.rect_base
+save env tank src amp vmeter#branch xdut.pre_in xdut.pre_out xdut.rect_base xcmp.gp
 
 * Small-signal gains and tank loading at 8.2 GHz
 ac lin 1 8.2e9 8.2e9
@@ -76,22 +84,28 @@ foreach tone 8.2e9 4.4e9
   echo "slope_mv_per_db{$suffix} = $&slope"
   echo "slope_3db_mv_per_db{$suffix} = $&slope3"
 
-  * Settle to 1 mV after each step
+  * Settle to 1 mV after each step, at the comparator's gate
+  * The comparator decides on its gate MIM, which follows env through the
+  * input switch and carries a small part of env's ripple.
+  meas tran gate_on avg v(xcmp.gp) from=150n to=158n
+  meas tran gate_down1 avg v(xcmp.gp) from=250n to=258n
+  meas tran gate_down3 avg v(xcmp.gp) from=350n to=358n
+  meas tran gate_back avg v(xcmp.gp) from=450n to=458n
   let starts = vector(4)
   let starts[0] = 60.2n
   let starts[1] = 160.2n
   let starts[2] = 260.2n
   let starts[3] = 360.2n
   let finals = vector(4)
-  let finals[0] = env_on
-  let finals[1] = down1
-  let finals[2] = down3
-  let finals[3] = back
+  let finals[0] = gate_on
+  let finals[1] = gate_down1
+  let finals[2] = gate_down3
+  let finals[3] = gate_back
   let settle = vector(4)
   let step = 0
   while step < 4
     let window = (time ge starts[step]) * (time le starts[step] + 98n)
-    let outside = (abs(v(env) - finals[step]) gt 1m) * window
+    let outside = (abs(v(xcmp.gp) - finals[step]) gt 1m) * window
     let settle[step] = (vecmax(time*outside) - starts[step])*1e9
     let step = step + 1
   end
