@@ -5,26 +5,23 @@
 xminv_p sample_b sample vdd_logic vdd_logic sg13_lv_pmos w=4u l=0.13u ng=1
 xminv_n sample_b sample gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1
 
-* transmission gate
-* env sits at 0.15 to 0.50 V with the tone, so the NMOS carries the current.
+* sampling switch
+* env sits at 0.15 to 0.50 V with the tone, so an NMOS alone carries it.
 * At 0.47 V, ss_cold and 1.08 V it has 0.5 kohm, which settles 3 pF in a
-* 20 ns window. The PMOS conducts only above 0.55 V there, and is kept small
-* because its drain junction leaks from the n-well into held when hot.
+* 20 ns window. A PMOS beside it would conduct only above 0.55 V and would
+* add gate leakage onto held at 125 C, so there is none.
 xmsw_n env sample held gnd sg13_lv_nmos w=30u l=0.13u ng=6
-xmsw_p env sample_b held vdd_logic sg13_lv_pmos w=2u l=0.13u ng=1
 
-* half-size dummies on held
-* They turn on as the switch turns off and take back its channel charge.
-* The NMOS dummy is trimmed from 15 um to 14 um, where the simulated
-* pedestal crosses zero.
-xmdum_held_n held sample_b held gnd sg13_lv_nmos w=14u l=0.13u ng=3
-xmdum_held_p held sample held vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1
+* half-size dummy on held
+* It turns on as the switch turns off and takes back its channel charge.
+* It is trimmed from 15 um to 14.2 um, where the simulated pedestal at
+* 0.15 V crosses zero at tt.
+xmdum_held_n held sample_b held gnd sg13_lv_nmos w=14.2u l=0.13u ng=3
 
-* matching dummies on env
+* matching dummy on env
 * env then carries the same gate load and edges as held, so both comparator
 * inputs see equal capacitance and the comparator's kick is common mode.
-xmdum_env_n env sample_b env gnd sg13_lv_nmos w=14u l=0.13u ng=3
-xmdum_env_p env sample env vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1
+xmdum_env_n env sample_b env gnd sg13_lv_nmos w=14.2u l=0.13u ng=3
 
 * hold capacitor, 2 pF, the same MIM as the detector's filter
 xchold held gnd cap_cmim w=36.5u l=36.5u

@@ -101,6 +101,24 @@ if abs(pedestal_floor_mv) + abs(droop_floor_mv) gt pedestal_droop_mv
   let pedestal_droop_mv = abs(pedestal_floor_mv) + abs(droop_floor_mv)
 end
 
+* pedestal plus droop over the search's longest hold
+* The longest hold is from code 4's sample to the last compare without a
+* win, seven codes of three cycles (210 ns), so each droop is scaled to it.
+let hold_a = abs(pedestal_high_mv) + abs(droop_down_mv) * 210 / 344
+let hold_b = abs(pedestal_mid_mv) + abs(droop_up_mv) * 210 / 349
+let hold_c = abs(pedestal_low_mv) + abs(droop_floor_mv) * 210 / 400
+let hold_d = abs(pedestal_floor_mv) + abs(droop_floor_mv) * 210 / 400
+let hold_error_mv = hold_a
+if hold_b gt hold_error_mv
+  let hold_error_mv = hold_b
+end
+if hold_c gt hold_error_mv
+  let hold_error_mv = hold_c
+end
+if hold_d gt hold_error_mv
+  let hold_error_mv = hold_d
+end
+
 * kick of one compare on each input, and what it leaves on held
 meas tran held_before find v(held) at=129n
 meas tran env_before find v(env) at=129n
@@ -120,7 +138,7 @@ end
 let kick_residual_mv = (held_after - held_before) * 1000
 
 print pedestal_high_mv pedestal_mid_mv pedestal_low_mv pedestal_floor_mv track_error_mv
-print droop_down_mv droop_up_mv droop_floor_mv pedestal_droop_mv
+print droop_down_mv droop_up_mv droop_floor_mv pedestal_droop_mv hold_error_mv
 print coupling_down_pct coupling_up_pct
 print kick_held_mv kick_env_mv kick_residual_mv
 .endc
