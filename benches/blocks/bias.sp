@@ -53,6 +53,18 @@ meas tran buffer_ma find buffer_t at=1u
 meas tran detector_ma find detector_t at=1u
 meas tran bias_ma find bias_t at=1u
 
+* Start-up: time from iref at full value (250 ns) until vb_sink and the
+* cascode current are within 1% of their final levels
+let sink_target = 0.99 * vb_sink_v
+let cascode_target = 0.99 * cascode_ma
+meas tran t_sink when v(vb_sink)=$&sink_target rise=1
+meas tran t_cascode when cascode_t=$&cascode_target rise=1
+let startup_ns = (t_sink - 250n) / 1n
+if t_cascode gt t_sink
+  let startup_ns = (t_cascode - 250n) / 1n
+end
+print startup_ns
+
 * Settling of vb_sink over the last 300 ns
 meas tran vb_sink_early find v(vb_sink) at=700n
 let settle_mv = 1e3*abs(vb_sink_v - vb_sink_early)
