@@ -24,8 +24,8 @@ First review
      - ``blk_detector`` prints ``slope_mv_per_db``; the calibrate benches print the slope seen across the eight codes.
    * - A designed threshold of 2 mV lay below the 3-sigma offset of 3 mV, so codes up to 1 mV worse could still win and the search walked down a slope.
      - serious
-     - Code 4 is sampled first and unconditionally, and the designed threshold is a charge step of a 2.1 fF MIM against about 0.67 pF, which holds 3.8 to 4.6 mV at every corner. The offset budget is not met yet: a 16-sample mismatch run of the comparator alone at tt gave a threshold sigma of about 2.4 mV, so the 3-sigma offset is about 7 mV against the 2 mV budget. The item stands in ``signoff/pending`` (comparator_offset).
-     - ``blk_comparator`` prints ``threshold_mv``; rows ``cal_high_mismatch`` and ``cal_low_mismatch``.
+     - Code 4 is sampled first and unconditionally, and the designed threshold is a charge step of a 4.6 fF MIM against the 1.25 pF gate node, which holds 2.8 to 4.7 mV over the corners and env from 0.15 to 0.50 V. The input pair runs from an always-on tail ahead of the latch, and its 3-sigma threshold spread is 1.4 to 1.9 mV (16 seeds, tt), inside the 2 mV budget (see the review of the first cut below). At ff_hot and 0.15 V the threshold is 2.8 mV, under the 3 mV floor, and that item stands in ``signoff/pending``.
+     - Rows ``comparator_levels``, ``comparator_spread``, ``cal_high_mismatch`` and ``cal_low_mismatch``.
    * - The RF rows were taken at the best code, while the search may return any code within 1 dB of it.
      - serious
      - ``rf_high``, ``rf_low`` and ``twotone`` measure every code within 1 dB of the best at the tone, and print the worst figure with its code.
@@ -48,7 +48,7 @@ First review
      - ``.ci/run`` prints its own time; the calibrate benches print ``sim_ns`` and ``time_points``.
    * - A 10 um2 PMOS pair put about 35 fC onto each input at each compare, which stepped a 1 pF filter node and a 2 pF hold node apart by 17 mV.
      - moderate
-     - Each comparator input reaches its gate through an NMOS switch onto a 0.5 pF MIM, and the switches open before the tail turns on, so both gates float on equal capacitance and the kick is common mode. env carries a copy of the sample-and-hold's dummies. The filter capacitor equals the hold capacitor.
+     - Each comparator input reaches its gate through an NMOS switch onto a gate node of about 1.25 pF, and the switches open before the drain resets release, so both gates float on equal capacitance and the kick is common mode. env carries a copy of the sample-and-hold's dummy. The filter capacitor equals the hold capacitor.
      - The calibrate benches print ``held_kick_mv``; ``blk_comparator`` prints the kick on each input and the residual on held.
    * - A band change after a search started a new search, and a change back during it was lost, so a code was stored on the wrong tank or with no tone.
      - moderate
@@ -68,12 +68,96 @@ Second review
      - Covered by
    * - S21, NF and S11 are bound on the extracted layout, but the rf rows run on schematics. At ss_hot 6 ohm of unestimated base and emitter wiring in Q1 moves NF from 4.8 dB to 5.03 dB, and no run shows it.
      - serious
-     - Not built yet. When lna_cascode and lna_capbank are drawn, their layout keys go into ``signoff/uwb_lna.toml``, so that ``rf_high`` and ``rf_low`` simulate the extracted blocks inside uwb_lna at every corner against the same rows. The item stands in ``signoff/pending``.
-     - ``rf_high``, ``rf_low``, once the layouts exist.
+     - lna_cascode and lna_capbank are drawn, and their layout keys in ``signoff/uwb_lna.toml`` make every bench simulate them extracted at every corner. The Cbe extension was cut to 8.3 um so that the extracted fT holds 30 GHz at ss_hot. The buffer, bias and detector in the same benches stay schematics with estimated wire loads, so signoff reports the rows as met on the schematic, and the item stays in ``signoff/pending`` (extracted_rf_rows).
+     - ``rf_high``, ``rf_low`` with both layout keys; ``signoff/lna_cascode.toml`` (row ``ft_q1``).
    * - The search sampled code 4 within 50 ns of busy rising, whether or not the tone had arrived, so a source that needs 200 ns to deliver the tone left six codes judged on noise and the band 3.4 dB down.
      - serious
      - peak_search has a synchronised ``tone_ready`` input. After reset or a band change it raises busy, holds code 4, and starts its settling count only once tone_ready is high.
      - ``calibrate_high`` and ``calibrate_low`` start the tone and tone_ready well after busy rises; ``blk_cosim``.
+
+Review of the first cut
+-----------------------
+
+The first cut of the whole circuit was read as netlists, benches and waveforms, and its fresh-clone CI run was repeated with scratch runs on copies of the netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - calibrate_post kept a code's gain from its last stretch, however short. At tt mismatch sample 2 the search ended on code 4, applied for 10 ns inside the bank's switching transient, and error_db printed 0.737 dB where the settled gains give 0.30 dB.
+     - serious
+     - Each code's gain comes from its own search step and the calibrated gain from the settled end of the run, which must not move by more than 0.05 dB between its last two windows.
+     - ``tests/test_calibrate_post.py`` (short final stretch of the final and of the best code, in both orders); ``calibrate_high``, ``calibrate_low``.
+   * - The two best high-band codes lie only 5 to 8 mV apart at the tone, and the comparator's threshold sigma was about 2.4 mV, so env could lead held by 6.9 mV and still lose.
+     - serious
+     - The comparator's input pair (100 um by 0.8 um) now runs from an always-on 60 uA tail as a transconductor ahead of a larger latch, which divides the latch's mismatch. The 3-sigma spread is 1.4 to 1.9 mV over env from 0.15 to 0.50 V. The step table in ``netlist/tank_budget.md`` now comes from the calibration runs, and bounds the error at 0.33 dB (high band) and 0.38 dB (low band) at ss_hot for a 7 mV effective threshold.
+     - Rows ``comparator_spread`` (16 seeds), ``cal_high_mismatch``, ``cal_low_mismatch``.
+   * - At ff_hot and env 0.25 V blk_comparator found no win, because held sat 2.9 mV above env and crept 2 mV more.
+     - serious
+     - The 2.9 mV came from the comparator's input switches closing 1 ns before the bench's sample window closed, which the search never does, and both benches now keep the search's timing. The creep is gate leakage onto held. The hold switch lost its PMOS and its dummies were retrimmed, so pedestal plus droop over the search's longest hold (210 ns) is at most 0.43 mV. Both benches run from 0.15 to 0.50 V.
+     - Rows ``comparator_levels`` and ``hold_error`` at every corner.
+   * - tone_ready passes two flip-flops, so a system that left it high across a band change started the new search before its source had retuned.
+     - serious
+     - After reset or a band change the search holds code 4 until tone_ready has been seen low and then high. The synchroniser resets high, and a low seen on the edge that takes a new band counts.
+     - Row ``tone_rearm`` (``blk_cosim``); ``calibrate_high`` (band high from reset, tone_ready low for 40 ns).
+   * - The rectifier base sat behind a 3.3 ns pole, and env was 1.0 to 1.5 mV short of its level at the compare at ss_hot.
+     - moderate
+     - The divider at the rectifier base is 4.7 kohm of rppd (0.7 ns), the filter resistor is 270 ohm, and the detector bench carries the real sample-and-hold and comparator on env. The comparator's gate settles to 1 mV within 11.4 ns (8.2 GHz) and 12.1 ns (4.4 GHz) at every corner.
+     - Rows ``detector_settle_high`` and ``detector_settle_low`` at every corner.
+   * - No bench showed the stability of the reference loop. With 1 pF at the pin vb_sink overshot a 10 uA step of iref by 62%.
+     - moderate
+     - The beta helper is four times wider with 150 uA of pull-down, and a 1 kohm and 10 pF snubber sits on the iref pin. vb_sink overshoots by at most 6.9% for 2 fF, 1 pF and 10 pF at the pin.
+     - Row ``bias_loop`` (``blk_bias_step``) at every corner.
+   * - mu was read at 0.1 GHz, where both DC-blocked ports look lossless, and printed the same value in both bands.
+     - moderate
+     - rf_post prints the frequency of the lowest mu (mu_min_ghz) and the lowest mu above 1 GHz (mu_min_above_1ghz) beside the locked figure.
+     - ``rf_high``, ``rf_low``; ``tests/test_rf_post.py``.
+   * - The CPU time of a calibrate run was not recorded.
+     - moderate
+     - Each calibrate run prints cpu_s, the CPU time of its ngspice process. With both drawn blocks extracted, calibrate_high takes 310 to 333 s, above the plan's 240 s, and calibrate_low 185 to 209 s. The item stands in ``signoff/pending``.
+     - ``calibrate_high``, ``calibrate_low`` print ``cpu_s``.
+
+Review of the changed calibration chain and bias
+------------------------------------------------
+
+One reviewer read only the specification and a description of the changed parts (the tone_ready rule, the comparator's always-on tail, the sample-and-hold, the detector and the reference loop), and worked cases by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - As described, a band change while busy is high is deferred, so a band set while the search waits for tone_ready would run a search on the old band and then wait forever.
+     - serious
+     - None needed in the logic, which already takes a band change at once while it waits and defers it only during a running search; the description was wrong. An Icarus scratch bench ran reset with band low, band raised while waiting, then tone_ready, and the search ran on the new band.
+     - ``calibrate_high`` (band high from reset); the logic bench of the model will keep the case.
+   * - tone_ready high through reset, or a low shorter than a clock cycle, leaves the search waiting at code 4 with no timeout.
+     - moderate
+     - By rule: a search needs tone_ready low and then high. The README states that tone_ready must be low for at least three clock cycles after reset is released and after each band change. No timeout was added, because a search without a tone must keep code 4.
+     - ``blk_cosim`` (held high across a band change).
+   * - At vdd_logic 1.08 V and env 0.50 V the comparator's tail may leave its saturation region, and its offset was shown at tt only; 16 seeds also leave a wide confidence interval on sigma.
+     - serious
+     - A 16-seed run at ss_cold gives the spread there (see ``signoff/pending`` for the figure). A longer run with more seeds is left for the records of the model.
+     - ``blk_comparator`` at ss_cold with 16 seeds (outside CI); row ``comparator_levels``.
+   * - The threshold budget leaves out the env-to-held coupling (about 0.6 mV) and the 1 mV settling residual, so the largest effective threshold is about 9.3 mV (0.50 dB), and at ff_hot and 0.15 V the smallest can fall to about -0.2 mV.
+     - minor
+     - The 1 dB rows still hold at 0.50 dB. The threshold floor at ff_hot stands in ``signoff/pending``.
+     - Rows ``cal_high``, ``cal_low`` and their mismatch rows.
+   * - The iref pin sits at 1.39 V at ss_cold against a vcc of 1.425 V, and nothing states how long the reference needs after iref is applied.
+     - moderate
+     - blk_bias now prints the start-up time (102 ns at ss_cold with a 200 ns ramp of iref), and the README asks for iref at least 500 ns before tone_ready rises. The compliance of the pin is stated in the README.
+     - ``blk_bias`` prints ``startup_ns``.
+   * - The description said that vb_det gets 27 uA on top of 100 uA, which would be 127 uA, not 120 uA.
+     - minor
+     - The first divider already took 7 uA, so 120 uA leaves the diode the 93 uA it had. The comment in ``netlist/cal_detector.spice`` now says so.
+     - ``blk_detector`` prints the env levels.
 
 Changes found in simulation
 ---------------------------
@@ -90,3 +174,19 @@ Changes found in simulation
      - serious
      - The rectifier base is fed from a divider on vb_det, so env sits about 0.16 V lower (0.28 to 0.44 V with the tone at ss_cold), and the sample-and-hold and comparator input switches are wider. The plan's env range of 0.25 to 0.40 V now holds with the tone on rather than at idle. See ``doc/notes/calibration-env-range.md``.
      - ``calibrate_high`` and ``calibrate_low`` at every corner; ``blk_comparator`` and ``blk_sample_hold`` at 0.25 to 0.50 V.
+   * - On the extracted layout every switch drain of the bank carries 7 to 8.5 fF rather than 1 fF, so the bank's off capacitance is 363 fF rather than 238 fF. The best code moved down by one or two codes, and the low band's best code reached code 0 at ss_hot and ss_cold.
+     - moderate
+     - The band MIMs were cut from 12.9 to 12.5 um, which centres the low band (best codes 1 to 6 over the corners). The high band keeps two codes below its slowest corner. See ``doc/notes/lna_capbank-off-capacitance.md``.
+     - ``rf_high`` and ``rf_low`` at every corner; ``signoff/lna_capbank.toml`` (row ``lsb_high``).
+   * - With Q1 drawn, base carries 26.5 fF of wiring rather than 10 fF, and the effective fT at ss_hot fell to 28.8 GHz against the 30 GHz that holds NF at 10.4 GHz.
+     - moderate
+     - The Cbe extension was cut from 9.3 to 8.3 um (105 fF), for 30.25 GHz extracted at ss_hot. See ``doc/notes/lna_cascode-drawn-extension.md``.
+     - ``signoff/lna_cascode.toml`` (row ``ft_q1``); ``rf_high`` row ``nf_high``.
+   * - The first version of the tone_ready rule cleared its arming on every band change while waiting, so with the band pin high from reset the search lost the only low of tone_ready and never started.
+     - serious
+     - A band change sets the arming from the tone_ready of the same edge. See ``doc/notes/peak_search-tone-rearm.md``.
+     - ``calibrate_high`` at every corner.
+   * - blk_detector loaded env with a 20 fF stand-in, while the comparator puts its 1.25 pF gate MIM on env between compares. With the real load env settled in up to 17 ns.
+     - moderate
+     - The bench loads env with the sample-and-hold and the comparator and times the settling at the comparator's gate, and the filter resistor is 270 ohm. See ``doc/notes/cal_detector-settling.md``.
+     - Rows ``detector_settle_high`` and ``detector_settle_low``.
