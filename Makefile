@@ -43,7 +43,9 @@ test: venv
 
 # Run every check of the sign-off
 signoff: all venv
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/uwb_lna.toml
+	for config in signoff/lna_cascode.toml signoff/lna_capbank.toml signoff/uwb_lna.toml; do \
+	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || exit 1; \
+	done
 
 # Run one bench at one corner, e.g. make sim-rf_high CORNER=ss_hot
 sim-%: all venv

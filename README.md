@@ -20,27 +20,29 @@ swallow-tune is a band-switchable ultra-wideband low-noise amplifier for an auto
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/uwb_lna.toml` of this design (the run that `.ci/run` makes, here in a fresh clone on 2026-12-23), on schematics with estimated wire loads, since no block is drawn yet. No figure comes from an extracted layout or from the model yet. The worst corner is the worst of tt, ss_hot, ss_cold, ff_hot and ff_cold, and the mismatch rows take five fixed-seed samples at tt.
+Every figure below comes from one `signoff run signoff/uwb_lna.toml` of this design on 2026-12-23 (the run made before the last fresh-clone run of `.ci/run`, on 8 cores). lna_cascode and lna_capbank are simulated from their extracted layouts in every bench. lna_buffer, lna_bias and the calibration blocks are schematics with estimated wire loads, so signoff reports every row as met on the schematic. No figure comes from the model yet. The worst corner is the worst of tt, ss_hot, ss_cold, ff_hot and ff_cold, and the mismatch rows take five fixed-seed samples at tt.
 
-| Row | Limit | tt | Worst | Where |
-|---|---|---|---|---|
-| S21 at 8.2 GHz, calibrated code | at least 12 dB | 16.85 dB | 13.95 dB | ss_hot |
-| S21 at 4.4 GHz, calibrated code | at least 10 dB | 16.49 dB | 12.82 dB | ss_hot |
-| NF, 6 to 10.4 GHz | at most 5 dB | 2.19 dB | 3.85 dB | ss_hot |
-| NF, 3.25 to 5.6 GHz | at most 5 dB | 2.32 dB | 3.76 dB | ss_hot |
-| S11, 6 to 10.4 GHz | at most -6 dB | -11.50 dB | -9.38 dB | ff_hot |
-| S11, 3.25 to 5.6 GHz | at most -6 dB | -10.61 dB | -9.04 dB | ff_hot |
-| Stability factor mu, 0.1 to 20 GHz, both bands | at least 1 | 1.015 | 1.010 | ff_cold |
-| IIP3 at 8.2 GHz, two tones 100 MHz apart | at least -15 dBm | -5.8 dBm | -8.7 dBm | ff_cold |
-| Gain at the 8.2 GHz tone after calibration, whole circuit | at least 12 dB | 16.97 dB | 14.29 dB | ss_hot |
-| Calibration error, 8.2 GHz tone | at most 1 dB | 0 dB | 0 dB | every corner |
-| Calibration error, 4.4 GHz tone | at most 1 dB | 0.13 dB | 0.13 dB | tt |
-| Calibration error under mismatch, 8.2 GHz tone | at most 1 dB | | 0.74 dB | tt, sample 2 |
-| Calibration error under mismatch, 4.4 GHz tone | at most 1 dB | | 0.14 dB | tt, sample 1 |
-| Total power, both supplies | at most 24 mW | 16.07 mW | | tt only |
-| NF at 8.2 GHz (stretch) | at most 3.5 dB | 1.42 dB | | tt only |
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| S21 at 8.2 GHz, calibrated code | at least 12 dB | 14.72 dB | ss_hot |
+| S21 at 4.4 GHz, calibrated code | at least 10 dB | 13.02 dB | ss_hot |
+| NF, 6 to 10.4 GHz | at most 5 dB | 3.69 dB | ss_hot |
+| NF, 3.25 to 5.6 GHz | at most 5 dB | 3.75 dB | ss_hot |
+| S11, 6 to 10.4 GHz | at most -6 dB | -9.24 dB | ff_hot |
+| S11, 3.25 to 5.6 GHz | at most -6 dB | -8.89 dB | ff_hot |
+| Stability factor mu, 0.1 to 20 GHz, both bands | at least 1 | 1.010 (at 0.1 GHz) | ff_cold |
+| IIP3 at 8.2 GHz, two tones 100 MHz apart | at least -15 dBm | -9.18 dBm | ff_cold |
+| Gain at the 8.2 GHz tone after calibration, whole circuit | at least 12 dB | 15.09 dB | ss_hot |
+| Calibration error, 8.2 GHz tone | at most 1 dB | 0 dB | every corner |
+| Calibration error, 4.4 GHz tone | at most 1 dB | 0.23 dB | ff_cold |
+| Calibration error under mismatch, 8.2 GHz tone | at most 1 dB | 0 dB | tt, every sample |
+| Calibration error under mismatch, 4.4 GHz tone | at most 1 dB | 0.04 dB | tt, sample 3 |
+| Total power, both supplies | at most 24 mW | 16.35 mW | tt only |
+| NF at 8.2 GHz (stretch) | at most 3.5 dB | 1.39 dB | tt only |
 
-The rows of the model, the logic bench and reset test, and the flow are not built yet and stand in `signoff/pending` with every other open item, so the last run ends in SIGNOFF OPEN, not SIGNOFF PASS.
+The project adds its own rows on the blocks, each at every corner: the overshoot of the reference loop (6.9% against 20%), the detector's settling at the comparator's gate (12.1 ns against 14 ns), a win at every env level from 0.15 to 0.50 V, the comparator's threshold sigma over 16 seeds (0.64 mV against 0.67 mV), the hold error over the longest hold, and the tone_ready re-arm. The drawn blocks have their own configurations: `signoff/lna_cascode.toml` (effective fT of Q1, 30.25 GHz extracted at ss_hot against 30 GHz) and `signoff/lna_capbank.toml` (fine LSB at 8.2 GHz), each with DRC and LVS, and both end in SIGNOFF PASS.
+
+The model, the logic bench and reset test, and the flow are not built yet and stand in `signoff/pending` with every other open item, so the run of `signoff/uwb_lna.toml` ends in SIGNOFF OPEN, not SIGNOFF PASS.
 
 ## Ports
 
@@ -51,20 +53,20 @@ The rows of the model, the logic bench and reset test, and the flow are not buil
 | vcc | supply | 1.5 V +-5% | RF supply |
 | vdd_logic | supply | 1.2 V +-10% | logic, switch gates, sample-and-hold, comparator |
 | gnd | supply | 0 V | the one ground, also the substrate |
-| iref | input | 100 uA into the pin, 1.25 V at tt (1.40 V at ss_cold) | bench reference current |
+| iref | input | 100 uA into the pin, 1.23 V at tt (1.39 V at ss_cold), 10 pF snubber on the pin | bench reference current |
 | band | input | vdd_logic CMOS, asynchronous | 0 selects the low band, 1 the high band |
 | clk | input | vdd_logic CMOS, 100 MHz | search clock |
 | rst_n | input | vdd_logic CMOS | asynchronous assert, synchronous release |
-| tone_ready | input | vdd_logic CMOS, asynchronous | high once the calibration tone is present at rf_in |
+| tone_ready | input | vdd_logic CMOS, asynchronous | low while the tone is not ready, high once it is present at rf_in |
 | busy | output | vdd_logic CMOS | high while a search runs or waits for tone_ready |
 
-After reset and after each settled change of `band`, busy rises and the search holds code 4. Your system must then loop the tone at the band centre (8.2 GHz or 4.4 GHz, -30 dBm from 50 ohm) into rf_in and raise tone_ready once the tone is present. The search then takes at most 41 clock cycles (410 ns), applies the best code and drops busy. A search whose tone never comes keeps waiting at code 4 with busy high.
+After reset and after each settled change of `band`, busy rises and the search holds code 4. Your system must then loop the tone at the band centre (8.2 GHz or 4.4 GHz, -30 dBm from 50 ohm) into rf_in, and drive tone_ready low and then high once the tone is present. The search starts only after it has seen tone_ready low and then high, so a tone_ready left high from the previous band does not start it. Hold tone_ready low for at least three clock cycles after reset is released and after each band change, because a shorter low can fall between the synchroniser's samples. Apply iref and both supplies at least 500 ns before tone_ready rises: the reference charges its 10 pF snubber, and blk_bias shows the bias settled 102 ns after iref reaches its value at ss_cold. The search then takes at most 41 clock cycles (410 ns), applies the best code and drops busy. A search whose tone never comes keeps waiting at code 4 with busy high. A band change during a running search is taken when it ends.
 
 ## Set-up
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models (d_cosim), Icarus Verilog 13, GNU make, Python 3 with venv, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` is signed off, and an open item is listed in `signoff/pending`.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models (d_cosim), Icarus Verilog 13, KLayout 0.30 for the layout scripts, Magic and netgen for signoff's LVS and extraction, GNU make, Python 3 with venv, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` is signed off, and an open item is listed in `signoff/pending`.
 
-To set up and run the sign-off (595 s on 8 cores in the fresh-clone run of `.ci/run`):
+To set up and run the sign-off of every configuration in signoff/ (about 25 minutes on 8 cores):
 
     make signoff
 
@@ -72,18 +74,20 @@ To set up and run the tests of the measurement scripts:
 
     make test
 
-Both targets first make a Python environment in build/venv with the packages of requirements.txt. `make sim-BENCH CORNER=ss_hot` runs one bench at one corner. `.ci/run` does both in a fresh clone.
+Both targets first make a Python environment in build/venv with the packages of requirements.txt, and `make signoff` also draws the two blocks into build/gds. `make sim-BENCH CORNER=ss_hot` runs one bench at one corner, `make plots` redraws the layout plots in doc/plots, and `make crossings` runs the block benches at the crossings of the ranges (doc/crossings.md), outside CI. `.ci/run` does the build, the tests and the sign-off in a fresh clone.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | netlist/ | one SPICE subcircuit for each block, and the tank budget |
+| layout/ | KLayout scripts of the two drawn blocks, lna_cascode and lna_capbank |
+| crossings/ | the crossing corners, kept out of signoff/ so that CI does not run them |
 | rtl/ | the peak search in SystemVerilog |
 | benches/ | ngspice testbenches and their measurement scripts; benches/blocks holds the block benches |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the measurement scripts |
-| doc/ | design review and design notes |
+| tests/ | tests of the measurement scripts, and the planted faults in tests/faults |
+| doc/ | design review, design notes, the crossings and the layout plots |
 
 ## Benches
 
@@ -91,9 +95,9 @@ Every bench runs through `signoff sim signoff/uwb_lna.toml BENCH --corner tt` wh
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| rf_high, rf_low | gain of every code at the band-centre tone, then S-parameters from 0.1 to 20 GHz and .noise across the band for every code within 1 dB of the best | s21_db, s11_max_db, nf_max_db, nf_center_db, mu_min, code |
+| rf_high, rf_low | gain of every code at the band-centre tone, then S-parameters from 0.1 to 20 GHz and .noise across the band for every code within 1 dB of the best | s21_db, s11_max_db, nf_max_db, nf_center_db, mu_min with mu_min_ghz and mu_min_above_1ghz, code |
 | twotone | tones at 8.15 and 8.25 GHz, -30 dBm each, on every code within 1 dB of the best | iip3_dbm, code |
-| calibrate_high, calibrate_low | the whole IP on transistors with the peak search in d_cosim, a late tone at 8.2 or 4.4 GHz | gain_db, best_gain_db, error_db, spread_db, code, power_mw, slope_mv_per_db, held_kick_mv, sim_ns, time_points |
+| calibrate_high, calibrate_low | the whole IP on transistors with the peak search in d_cosim, a late tone at 8.2 or 4.4 GHz | gain_db, best_gain_db, error_db, spread_db, code, power_mw, slope_mv_per_db, held_kick_mv, gain and env of every code, cpu_s, sim_ns, time_points |
 | blk_* | one block each, at its own port | see each deck |
 
-NF is the IEEE figure: the source resistor counts at 290 K whatever the corner temperature, and the 50 ohm load is noiseless. The calibration bench takes the gain of every code from the last 41 tone periods of that code's step, so the best code's gain and the calibrated code's gain come from the same run and the same mismatch sample.
+NF is the IEEE figure: the source resistor counts at 290 K whatever the corner temperature, and the 50 ohm load is noiseless. The calibration bench takes the gain of every code from the last 41 tone periods of that code's own search step, and the calibrated gain from the settled end of the run, so the best code's gain and the calibrated code's gain come from the same run and the same mismatch sample.
