@@ -106,7 +106,7 @@ The first cut of the whole circuit was read as netlists, benches and waveforms, 
      - Row ``tone_rearm`` (``blk_cosim``); ``calibrate_high`` (band high from reset, tone_ready low for 40 ns).
    * - The rectifier base sat behind a 3.3 ns pole, and env was 1.0 to 1.5 mV short of its level at the compare at ss_hot.
      - moderate
-     - The divider at the rectifier base is 4.7 kohm of rppd (0.7 ns), the filter resistor is 270 ohm, and the detector bench carries the real sample-and-hold and comparator on env. The comparator's gate settles to 1 mV within 11.4 ns (8.2 GHz) and 12.1 ns (4.4 GHz) at every corner.
+     - The divider at the rectifier base is 4.7 kohm of rppd (0.7 ns), the filter resistor is 270 ohm, and the detector bench carries the real sample-and-hold and comparator on env. The comparator's gate settles to 1 mV within 12.0 ns (8.2 GHz) and 12.7 ns (4.4 GHz) at every corner in the fresh-clone CI run with the final sample-and-hold.
      - Rows ``detector_settle_high`` and ``detector_settle_low`` at every corner.
    * - No bench showed the stability of the reference loop. With 1 pF at the pin vb_sink overshot a 10 uA step of iref by 62%.
      - moderate

@@ -16,3 +16,4 @@ The 3.3 ns pole at the rectifier base and the 785 ohm filter still left env 1.0 
 ## Third fix
 
 blk_detector loaded env with a 20 fF stand-in for the comparator's gate. With the real sample-and-hold and the comparator of the always-on tail on env (sample low, input switches closed onto the 1.25 pF gate MIMs), env settled to 1 mV in 12.5 to 15.3 ns at 8.2 GHz and 14.3 to 17.0 ns at 4.4 GHz over tt, ss_hot and ss_cold (2026-12-23), against the 14 ns that the rows detector_settle_high and detector_settle_low allow. The gate MIM adds 1.25 pF to the 2 pF filter. The bench now loads env with both blocks and times the settling at the comparator's gate, where the decision is made, and the filter resistor is 270 ohm. The gate settles within 11.4 ns at 8.2 GHz and 12.1 ns at 4.4 GHz at all five corners (worst at ss_hot). The ripple on env rises to 1.9 mV at 4.4 GHz at ff_cold, and the comparator's input switch and gate MIM filter it again.
+In the fresh-clone CI run on 2026-12-23, after the hold switch lost its PMOS and its dummies were retrimmed, the figures are 12.0 ns at 8.2 GHz and 12.7 ns at 4.4 GHz, both at ss_hot.
