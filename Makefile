@@ -43,7 +43,7 @@ test: venv
 
 # Run every check of the sign-off
 signoff: all venv
-	for config in signoff/lna_cascode.toml signoff/lna_capbank.toml signoff/uwb_lna.toml; do \
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || exit 1; \
 	done
 
