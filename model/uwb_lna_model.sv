@@ -1,0 +1,119 @@
+// UWB LNA gain model
+`timescale 1ns / 1ps
+
+module uwb_lna_model #(
+    // Tank coil (the project's lumped coil, Q = 15 at 6 GHz)
+    parameter real l_t = 0.5e-9,
+    parameter real r_coil = 1.2566,
+
+    // Fixed tank loads at each band centre: R_Q, Q2, buffer input, detector tap, wires
+    parameter real g_fixed_high = 1.0 / 110.0,
+    parameter real c_fixed_high = 86e-15,
+    parameter real g_fixed_low = 1.0 / 110.0,
+    parameter real c_fixed_low = 86e-15,
+
+    // Bank with every switch off, and each branch on minus off, at each band centre
+    parameter real c_off_high = 363e-15,
+    parameter real g_off_high = 0.0,
+    parameter real c_bit0_high = 102e-15,
+    parameter real g_bit0_high = 1.2e-4,
+    parameter real c_bit1_high = 204e-15,
+    parameter real g_bit1_high = 2.4e-4,
+    parameter real c_bit2_high = 408e-15,
+    parameter real g_bit2_high = 4.8e-4,
+    parameter real c_off_low = 363e-15,
+    parameter real g_off_low = 0.0,
+    parameter real c_band_low = 1692e-15,
+    parameter real g_band_low = 5.1e-3,
+    parameter real c_bit0_low = 103e-15,
+    parameter real g_bit0_low = 3.1e-5,
+    parameter real c_bit1_low = 206e-15,
+    parameter real g_bit1_low = 6.2e-5,
+    parameter real c_bit2_low = 412e-15,
+    parameter real g_bit2_low = 1.2e-4,
+
+    // Ladder and cascode: tank short-circuit current over half the source EMF
+    parameter real gm_high = 0.105,
+    parameter real gm_low = 0.075,
+
+    // Buffer voltage gain from tank to rf_out into 50 ohm
+    parameter real a_buffer_high = 0.62,
+    parameter real a_buffer_low = 0.66
+) (
+    input  logic       band,
+    input  logic [2:0] code,
+    input  real        freq_ghz,
+
+    // Fractional MIM error of each branch (mismatch draws, zero when unconnected)
+    input  real        c_error_band,
+    input  real        c_error_bit0,
+    input  real        c_error_bit1,
+    input  real        c_error_bit2,
+
+    output real        gain_db
+);
+
+  localparam real PI = 3.14159265358979;
+
+  real f_centre, w, w_centre;
+  real g_bank, c_bank;
+  real g_tank, b_tank;
+  real r_series, x_series, coil_mag2;
+  real gm, a_buffer;
+
+  // Add one switched branch, given as G + jwC at the band centre, as its series R-C at w
+  task automatic add_branch(input real g_centre, input real c_centre);
+    real b_centre, mag2, r_s, c_s, x_s, den;
+    b_centre = w_centre * c_centre;
+    mag2 = g_centre * g_centre + b_centre * b_centre;
+    if (mag2 > 0.0) begin
+      r_s = g_centre / mag2;
+      c_s = mag2 / (w_centre * b_centre);
+      x_s = -1.0 / (w * c_s);
+      den = r_s * r_s + x_s * x_s;
+      g_bank = g_bank + r_s / den;
+      c_bank = c_bank - x_s / den / w;
+    end
+  endtask
+
+  always @* begin
+    f_centre = band ? 8.2e9 : 4.4e9;
+    w = 2.0 * PI * freq_ghz * 1e9;
+    w_centre = 2.0 * PI * f_centre;
+
+    // Bank admittance for the band and code
+    if (band) begin
+      g_bank = g_off_high;
+      c_bank = c_off_high;
+      if (code[0]) add_branch(g_bit0_high, c_bit0_high * (1.0 + c_error_bit0));
+      if (code[1]) add_branch(g_bit1_high, c_bit1_high * (1.0 + c_error_bit1));
+      if (code[2]) add_branch(g_bit2_high, c_bit2_high * (1.0 + c_error_bit2));
+      g_tank = g_fixed_high;
+      b_tank = w * c_fixed_high;
+      gm = gm_high;
+      a_buffer = a_buffer_high;
+    end else begin
+      g_bank = g_off_low;
+      c_bank = c_off_low;
+      add_branch(g_band_low, c_band_low * (1.0 + c_error_band));
+      if (code[0]) add_branch(g_bit0_low, c_bit0_low * (1.0 + c_error_bit0));
+      if (code[1]) add_branch(g_bit1_low, c_bit1_low * (1.0 + c_error_bit1));
+      if (code[2]) add_branch(g_bit2_low, c_bit2_low * (1.0 + c_error_bit2));
+      g_tank = g_fixed_low;
+      b_tank = w * c_fixed_low;
+      gm = gm_low;
+      a_buffer = a_buffer_low;
+    end
+
+    // Tank admittance: coil (series L and R), fixed loads and bank
+    r_series = r_coil;
+    x_series = w * l_t;
+    coil_mag2 = r_series * r_series + x_series * x_series;
+    g_tank = g_tank + g_bank + r_series / coil_mag2;
+    b_tank = b_tank + w * c_bank - x_series / coil_mag2;
+
+    // S21 = gm * a_buffer / |Y_tank|
+    gain_db = 20.0 * $log10(gm * a_buffer / $sqrt(g_tank * g_tank + b_tank * b_tank));
+  end
+
+endmodule
