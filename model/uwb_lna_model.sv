@@ -6,11 +6,27 @@ module uwb_lna_model #(
     parameter real l_t = 0.5e-9,
     parameter real r_coil = 1.2566,
 
-    // Fixed tank loads at each band centre: R_Q, Q2, buffer input, detector tap, wires
-    parameter real g_fixed_high = 1.0 / 110.0,
-    parameter real c_fixed_high = 86e-15,
-    parameter real g_fixed_low = 1.0 / 110.0,
-    parameter real c_fixed_low = 86e-15,
+    // Fixed tank loads at each band centre, as G and C
+    parameter real g_rq_high = 1.0 / 110.0,
+    parameter real c_rq_high = 5e-15,
+    parameter real g_rq_low = 1.0 / 110.0,
+    parameter real c_rq_low = 5e-15,
+    parameter real g_wire_high = 0.0,
+    parameter real c_wire_high = 10e-15,
+    parameter real g_wire_low = 0.0,
+    parameter real c_wire_low = 10e-15,
+    parameter real g_detector_high = 1e-4,
+    parameter real c_detector_high = 18e-15,
+    parameter real g_detector_low = 5e-5,
+    parameter real c_detector_low = 18e-15,
+    parameter real g_buffer_high = 5e-4,
+    parameter real c_buffer_high = 30e-15,
+    parameter real g_buffer_low = 2e-4,
+    parameter real c_buffer_low = 30e-15,
+    parameter real g_cascode_high = 2e-4,
+    parameter real c_cascode_high = 20e-15,
+    parameter real g_cascode_low = 1e-4,
+    parameter real c_cascode_low = 20e-15,
 
     // Bank with every switch off, and each branch on minus off, at each band centre
     parameter real c_off_high = 363e-15,
@@ -33,12 +49,16 @@ module uwb_lna_model #(
     parameter real g_bit2_low = 1.2e-4,
 
     // Ladder and cascode: tank short-circuit current over half the source EMF
-    parameter real gm_high = 0.105,
-    parameter real gm_low = 0.075,
+    parameter real gm_high_re = 0.105,
+    parameter real gm_high_im = 0.0,
+    parameter real gm_low_re = 0.075,
+    parameter real gm_low_im = 0.0,
 
     // Buffer voltage gain from tank to rf_out into 50 ohm
-    parameter real a_buffer_high = 0.62,
-    parameter real a_buffer_low = 0.66
+    parameter real a_buffer_high_re = 0.62,
+    parameter real a_buffer_high_im = 0.0,
+    parameter real a_buffer_low_re = 0.66,
+    parameter real a_buffer_low_im = 0.0
 ) (
     input  logic       band,
     input  logic [2:0] code,
@@ -59,7 +79,8 @@ module uwb_lna_model #(
   real g_bank, c_bank;
   real g_tank, b_tank;
   real r_series, x_series, coil_mag2;
-  real gm, a_buffer;
+  real gm_re, gm_im, a_re, a_im;
+  real num_re, num_im, y_mag2, s21_re, s21_im;
 
   // Add one switched branch, given as G + jwC at the band centre, as its series R-C at w
   task automatic add_branch(input real g_centre, input real c_centre);
@@ -81,17 +102,19 @@ module uwb_lna_model #(
     w = 2.0 * PI * freq_ghz * 1e9;
     w_centre = 2.0 * PI * f_centre;
 
-    // Bank admittance for the band and code
+    // Bank, fixed loads, stage and buffer for the band
     if (band) begin
       g_bank = g_off_high;
       c_bank = c_off_high;
       if (code[0]) add_branch(g_bit0_high, c_bit0_high * (1.0 + c_error_bit0));
       if (code[1]) add_branch(g_bit1_high, c_bit1_high * (1.0 + c_error_bit1));
       if (code[2]) add_branch(g_bit2_high, c_bit2_high * (1.0 + c_error_bit2));
-      g_tank = g_fixed_high;
-      b_tank = w * c_fixed_high;
-      gm = gm_high;
-      a_buffer = a_buffer_high;
+      g_tank = g_rq_high + g_wire_high + g_detector_high + g_buffer_high + g_cascode_high;
+      b_tank = w * (c_rq_high + c_wire_high + c_detector_high + c_buffer_high + c_cascode_high);
+      gm_re = gm_high_re;
+      gm_im = gm_high_im;
+      a_re = a_buffer_high_re;
+      a_im = a_buffer_high_im;
     end else begin
       g_bank = g_off_low;
       c_bank = c_off_low;
@@ -99,10 +122,12 @@ module uwb_lna_model #(
       if (code[0]) add_branch(g_bit0_low, c_bit0_low * (1.0 + c_error_bit0));
       if (code[1]) add_branch(g_bit1_low, c_bit1_low * (1.0 + c_error_bit1));
       if (code[2]) add_branch(g_bit2_low, c_bit2_low * (1.0 + c_error_bit2));
-      g_tank = g_fixed_low;
-      b_tank = w * c_fixed_low;
-      gm = gm_low;
-      a_buffer = a_buffer_low;
+      g_tank = g_rq_low + g_wire_low + g_detector_low + g_buffer_low + g_cascode_low;
+      b_tank = w * (c_rq_low + c_wire_low + c_detector_low + c_buffer_low + c_cascode_low);
+      gm_re = gm_low_re;
+      gm_im = gm_low_im;
+      a_re = a_buffer_low_re;
+      a_im = a_buffer_low_im;
     end
 
     // Tank admittance: coil (series L and R), fixed loads and bank
@@ -112,8 +137,13 @@ module uwb_lna_model #(
     g_tank = g_tank + g_bank + r_series / coil_mag2;
     b_tank = b_tank + w * c_bank - x_series / coil_mag2;
 
-    // S21 = gm * a_buffer / |Y_tank|
-    gain_db = 20.0 * $log10(gm * a_buffer / $sqrt(g_tank * g_tank + b_tank * b_tank));
+    // S21 = gm * a_buffer / Y_tank
+    num_re = gm_re * a_re - gm_im * a_im;
+    num_im = gm_re * a_im + gm_im * a_re;
+    y_mag2 = g_tank * g_tank + b_tank * b_tank;
+    s21_re = (num_re * g_tank + num_im * b_tank) / y_mag2;
+    s21_im = (num_im * g_tank - num_re * b_tank) / y_mag2;
+    gain_db = 10.0 * $log10(s21_re * s21_re + s21_im * s21_im);
   end
 
 endmodule
