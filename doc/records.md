@@ -1,0 +1,38 @@
+# Records
+
+## Gain model
+
+The gain model (model/uwb_lna_model.sv) gives S21 from rf_in to rf_out for a band, a fine code and a frequency. It computes the tank admittance from the coil L_T, the switched bank and the fixed tank loads, and multiplies the tank impedance by the stage's transconductance and the buffer's voltage gain, both complex. Its parameters come from the block decks under benches/model at each corner:
+
+| Deck | Blocks | Parameters |
+|---|---|---|
+| bank.sp | lna_capbank alone, driven at the tank port | bank with every switch off, each bit and the band branch on minus off, as G and C at 4.4 and 8.2 GHz |
+| cascode.sp | uwb_lna with the tank held at vcc, and lna_cascode alone on a copy of the ladder | short-circuit current per volt of half the source EMF (gm), output admittance of the cascode |
+| buffer.sp | lna_buffer into 50 ohm | voltage gain, input admittance |
+| loads.sp | R_Q, the 10 fF tank wiring estimate, cal_detector | input admittance of each |
+
+The model bench (`signoff sim signoff/uwb_lna.toml model --corner NAME`) runs these decks and the S21 of uwb_lna at 8.2 GHz and 4.4 GHz for every code, with the detector on the tank as in rf_high and rf_low, and compares the model with the transistors. Nothing in the model is fitted to that S21. `make model-params` writes each corner's parameter file to model/params.
+
+The table gives the largest model error over the eight codes (make model-params, 2026-12-23, lna_cascode and lna_capbank extracted, the other blocks schematic).
+
+| Corner | error_high_db | error_low_db |
+|---|---|---|
+| tt | 0.015 | 0.038 |
+| ss_hot | 0.014 | 0.016 |
+| ss_cold | 0.013 | 0.033 |
+| ff_hot | 0.017 | 0.036 |
+| ff_cold | 0.019 | 0.064 |
+
+The fixed loads that the decks measure add up to about 119 fF in the high band and 125 fF in the low band at tt (buffer 57 fF, cascode 32 to 37 fF, detector 17 to 19 fF, wiring 10 fF, R_Q 2 fF). That is more than the 86 fF stand-in of the blk_capbank testbench and of netlist/tank_budget.md. The buffer's input conductance is slightly negative at both centres (-71 uS at 8.2 GHz and -23 uS at 4.4 GHz at tt), which R_Q's 9 mS swamps.
+
+With the bank code-swap fault (tests/faults/bank_code_swap.patch) applied by hand, the model bench gave error_high_db = 1.696 and error_low_db = 0.323 at tt, with the largest errors at codes 5 and 6.
+
+## Gain against frequency
+
+`make records-gain` sweeps the model from 5 to 11.5 GHz in the high band and from 3 to 6 GHz in the low band, in 25 MHz steps, for every code at each corner's parameters in model/params. It writes build/records/model_gain.csv (corner, band, code, freq_ghz, gain_db) and draws doc/plots/model_gain.png with doc/plots/model_gain_png.py. The run of 2026-12-23 on the parameter files of that day's make model-params completed at every corner, with no failure.
+
+![Model gain against frequency](plots/model_gain.png)
+
+In the high band the tank peak moves from about 10.3 GHz at code 0 to 6.5 GHz at code 7 at tt, and 8.2 GHz falls between codes 2 and 3 at tt and the slow corners, and between codes 3 and 4 at the fast corners. In the low band the peak moves from 4.8 to 4.2 GHz at tt, and the eight codes lie within 0.85 dB of each other at 4.4 GHz at tt and within 2 dB at the other corners. The ss_hot curves are the lowest, 13 to 17 dB at the peaks, because the switch loss and the lower gm both pull the gain down.
+
+You must read the curves away from the band centres as the tank's shape only. The model holds gm and the buffer gain at their band-centre values and the fixed loads at their centre G and C, and the bank's branches are turned into series R-C at the centre. The input match is not modelled, so the fall of gm away from the centre is missing, and the model only agrees with the transistors at 8.2 GHz and 4.4 GHz, where the model bench compares it.
