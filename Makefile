@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 CORNER ?= tt
 
-.PHONY: all venv test signoff layout plots crossings clean sim-%
+.PHONY: all venv test signoff layout plots crossings flow clean sim-%
 
 KLAYOUT ?= klayout
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/lna_*.py))
@@ -46,6 +46,10 @@ signoff: all venv
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || exit 1; \
 	done
+
+# Run peak_search through the stock OpenROAD flow
+flow:
+	sh flow/run_flow.sh
 
 # Run one bench at one corner, e.g. make sim-rf_high CORNER=ss_hot
 sim-%: all venv
