@@ -5,41 +5,21 @@ import argparse
 import math
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
+
+import wrdata
+from wrdata import DataError
 
 REQUIRED = ("time", "rf_out", "code2", "code1", "code0", "busy", "env", "held", "compare", "i_vcc", "i_vdd_logic")
 WINDOW_PERIODS = 41
 SETTLED_DB = 0.05
 
 
-class DataError(Exception):
-    pass
-
-
 def read_table(path):
-    """Read a wrdata table written with wr_vecnames and wr_singlescale."""
-    path = Path(path)
-    if not path.is_file():
-        raise DataError(f"{path}: no such file")
-    lines = [line for line in path.read_text().split("\n") if line.strip()]
-    if len(lines) < 3:
-        raise DataError(f"{path}: fewer than two rows of data")
-    names = [name.split("(")[-1].rstrip(")").replace(".", "_") for name in lines[0].split()]
-    try:
-        rows = np.array([[float(word) for word in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise DataError(f"{path}: unreadable number ({error})") from None
-    if rows.ndim != 2 or rows.shape[1] != len(names):
-        raise DataError(f"{path}: rows do not match the {len(names)} named columns")
-    table = dict(zip(names, rows.T))
-    missing = [name for name in REQUIRED if name not in table]
-    if missing:
-        raise DataError(f"{path}: missing columns {', '.join(missing)}")
-    if np.any(np.diff(table["time"]) <= 0):
-        raise DataError(f"{path}: time does not rise")
-    return table
+    """Columns of the calibration record by name."""
+    names, rows = wrdata.read(path, required=REQUIRED, scale="time")
+    return dict(zip(names, rows.T))
 
 
 def tone_amplitude(time, value, frequency, start, stop):

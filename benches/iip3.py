@@ -5,52 +5,20 @@ import argparse
 import math
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
+
+import wrdata
+from wrdata import DataError
 
 TONE_LOW = 8.15e9
 TONE_HIGH = 8.25e9
 
 
-class DataError(Exception):
-    pass
-
-
 def read_waveform(path):
     """Time and value columns of a wrdata file, with or without a name row."""
-    path = Path(path)
-    if not path.is_file():
-        raise DataError(f"{path}: no such file")
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if lines and not _is_number(lines[0].split()[0]):
-        lines = lines[1:]
-    if len(lines) < 2:
-        raise DataError(f"{path}: fewer than two rows of data")
-    rows = []
-    for number, line in enumerate(lines, start=1):
-        words = line.split()
-        if len(words) < 2:
-            raise DataError(f"{path}: row {number} has {len(words)} column, two are needed")
-        try:
-            rows.append((float(words[0]), float(words[1])))
-        except ValueError:
-            raise DataError(f"{path}: row {number} is not numeric: {line.strip()[:60]!r}") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise DataError(f"{path}: the data hold nan or inf")
-    time, value = data[:, 0], data[:, 1]
-    if np.any(np.diff(time) <= 0):
-        raise DataError(f"{path}: time does not rise")
-    return time, value
-
-
-def _is_number(word):
-    try:
-        float(word)
-    except ValueError:
-        return False
-    return True
+    rows = wrdata.read(path, columns=2, scale="time")[1]
+    return rows[:, 0], rows[:, 1]
 
 
 def common_period(low, high):

@@ -9,6 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
+import wrdata
+from wrdata import DataError
+
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
 R_SOURCE = 50.0
@@ -22,29 +25,9 @@ ABOVE_LOW_END = 1e9
 TOLERANCE = 1e-6
 
 
-class DataError(Exception):
-    pass
-
-
 def read_table(path, columns):
-    """Read a wrdata table (wr_vecnames, wr_singlescale) with the given number of columns."""
-    path = Path(path)
-    if not path.is_file():
-        raise DataError(f"{path}: no such file")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise DataError(f"{path}: no data rows")
-    try:
-        rows = np.array([[float(word) for word in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise DataError(f"{path}: unreadable number ({error})") from None
-    if rows.ndim != 2 or rows.shape[1] != columns:
-        raise DataError(f"{path}: expected {columns} columns")
-    if not np.all(np.isfinite(rows)):
-        raise DataError(f"{path}: holds a value that is not finite")
-    if len(rows) > 1 and np.any(np.diff(rows[:, 0]) <= 0):
-        raise DataError(f"{path}: frequency does not rise")
-    return rows
+    """Rows of a swept table with the given number of columns."""
+    return wrdata.read(path, columns=columns, scale="frequency", min_rows=1)[1]
 
 
 def complex_columns(rows, first):
