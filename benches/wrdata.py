@@ -37,7 +37,7 @@ def read(path, columns=None, required=(), scale="scale", min_rows=2):
     """Names and rows of a table written with wr_singlescale, with or without
     the name row of wr_vecnames. The first column is the scale and must rise.
 
-    columns fixes the number of columns; by default the name row or the first
+    columns fixes the number of columns, or else the name row or the first
     row sets it. required lists names that the name row must hold."""
     path = Path(path)
     if not path.is_file():
