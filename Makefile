@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 CORNER ?= tt
 
-.PHONY: all venv test signoff layout plots crossings model-params records-gain flow clean sim-%
+.PHONY: all venv test signoff layout plots crossings model-params records-gain flow datasheet-plots clean sim-%
 
 KLAYOUT ?= klayout
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/lna_*.py))
@@ -29,6 +29,12 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 plots: layout
 	$(KLAYOUT_PYTHON) doc/plots/layout_png.py lna_cascode --width 600
 	$(KLAYOUT_PYTHON) doc/plots/layout_png.py lna_capbank --width 1400
+
+# Draw the datasheet's curves from a whole signoff run of uwb_lna
+DATASHEET_RUN ?= build/signoff/uwb_lna/spec
+WORST ?= ss_hot
+datasheet-plots: venv
+	$(PYTHON) doc/plots/datasheet_png.py $(DATASHEET_RUN) --worst $(WORST)
 
 # Make the Python environment of the measurement scripts
 venv: $(VENV)/.done
