@@ -28,7 +28,7 @@ The fine bank and the band branch use the same unit switch, repeated. Bit k has 
 
 ## Budget
 
-The figures come from the blk_capbank testbench with the bank extracted from its layout (signoff sim at tt and ss_hot, 2026-12-23). The bank is measured alone at the band centre (c_*_ff). For the resonance, the bench adds the coil and an 86 fF MIM standing in for the fixed loads (f0_*), and for the loaded tank a 125 ohm rppd standing in for R_Q (rt_*, z_tone_*).
+The figures come from the blk_capbank testbench with the bank extracted from its layout (signoff sim at tt and ss_hot, 2026-12-23). The bank is measured alone at the band centre (c_*_ff). For the resonance, the bench adds the coil and an 86 fF MIM standing in for the fixed loads (f0_*), and for the loaded tank a 125 ohm rppd standing in for R_Q (rt_*, z_tone_*). The model's load decks (benches/model, model bench at tt, 2026-12-23) have since measured these fixed loads one by one: 119 fF at 8.2 GHz and 125 fF at 4.4 GHz (buffer input 57 fF, cascode output 32 to 37 fF, detector 17 to 19 fF, wiring 10 fF, R_Q 2 fF). The stand-in is therefore about 35 fF low, which is a third of a fine step and matches the whole circuit's best codes sitting below the centre codes of this table.
 
 | Quantity | High band, tt | High band, ss_hot | Low band, tt | Low band, ss_hot |
 |---|---|---|---|---|
