@@ -65,6 +65,19 @@ module peak_search (
   // Code 4 is the first candidate, so the step after code 3 ends the search
   assign last_code = (candidate == FIRST_CODE - 3'd1);
 
+  // Step to the next code, or apply the best after code 3
+  task automatic next_code;
+    if (last_code) begin
+      code  <= best;
+      state <= FINISH;
+    end else begin
+      candidate <= candidate + 3'd1;
+      code      <= candidate + 3'd1;
+      count     <= CODE_SETTLE;
+      state     <= SETTLE;
+    end
+  endtask
+
   // Step the codes and keep the best
   always_ff @(posedge clk or negedge reset_sync_n)
     if (!reset_sync_n) begin
@@ -130,14 +143,8 @@ module peak_search (
             sample <= 1'b1;
             count  <= SAMPLE_HOLD;
             state  <= SAMPLE;
-          end else if (last_code) begin
-            code  <= best;
-            state <= FINISH;
           end else begin
-            candidate <= candidate + 3'd1;
-            code      <= candidate + 3'd1;
-            count     <= CODE_SETTLE;
-            state     <= SETTLE;
+            next_code();
           end
         end
 
@@ -146,15 +153,7 @@ module peak_search (
             count <= count - 2'd1;
           end else begin
             sample <= 1'b0;
-            if (last_code) begin
-              code  <= best;
-              state <= FINISH;
-            end else begin
-              candidate <= candidate + 3'd1;
-              code      <= candidate + 3'd1;
-              count     <= CODE_SETTLE;
-              state     <= SETTLE;
-            end
+            next_code();
           end
 
         FINISH: begin
