@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 CORNER ?= tt
 
-.PHONY: all venv test signoff layout plots crossings clean sim-%
+.PHONY: all venv test signoff layout plots crossings records-calibration clean sim-%
 
 KLAYOUT ?= klayout
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/lna_*.py))
@@ -60,3 +60,25 @@ crossings: all venv
 
 clean:
 	rm -rf build
+
+# Run the calibration over mismatch draws at each corner, outside CI.
+# The offset sigma is blk_comparator's at env 0.15 V (16 seeds, tt), and the
+# MIM sigma of one bank unit comes from blk_capbank with 16 seeds at tt.
+RECORD_DRAWS ?= 1000
+OFFSET_SIGMA ?= 0.64e-3
+UNIT_SIGMA ?= 0.0011
+BAND_UNIT_SIGMA ?= 0.0011
+LNA_PARAMS_DIR ?= model/params
+records-calibration:
+	mkdir -p build/records
+	for corner in tt ss_hot ss_cold ff_hot ff_cold; do \
+	  test -f $(LNA_PARAMS_DIR)/$$corner.svh || { echo "$(LNA_PARAMS_DIR)/$$corner.svh missing"; exit 1; }; \
+	  $(IVERILOG) -g2012 -DLNA_PARAMS=\"$(LNA_PARAMS_DIR)/$$corner.svh\" -DCORNER=\"$$corner\" \
+	    -o build/records/calibration_$$corner.vvp rtl/peak_search.sv model/uwb_lna_model.sv \
+	    model/cal_frontend_model.sv benches/logic/peak_search_tb.sv || exit 1; \
+	  vvp -n build/records/calibration_$$corner.vvp +draws=$(RECORD_DRAWS) +offset_sigma=$(OFFSET_SIGMA) \
+	    +unit_sigma=$(UNIT_SIGMA) +band_unit_sigma=$(BAND_UNIT_SIGMA) > build/records/calibration_$$corner.log; \
+	  status=$$?; cat build/records/calibration_$$corner.log; test $$status -eq 0 || exit 1; \
+	done
+	grep -h '^|' $(foreach corner,tt ss_hot ss_cold ff_hot ff_cold,build/records/calibration_$(corner).log) > build/records/calibration.md
+	cat build/records/calibration.md

@@ -19,7 +19,6 @@ module peak_search_tb;
   // Allowance for env not settled at the compare, on top of the threshold
   localparam real SETTLE_ALLOWANCE_V = 1e-3;
 
-  localparam real OFFSET_SIGMA_V = 0.64e-3;
   localparam int SEARCH_CYCLES = 41;
   localparam int SYNC_CYCLES = 3;
   localparam real HANG_NS = 3000.0;
@@ -137,6 +136,16 @@ module peak_search_tb;
   end
   always @(negedge busy) busy_fall_time = $realtime;
 
+  // Count compares on a band whose tone_ready has not been low since band_on
+  // changed. A low that ended up to three cycles before the change can still
+  // be in the synchroniser on that edge, so it counts.
+  realtime band_on_time = 0;
+  realtime tone_rise_time = 0;
+  int stale_compares = 0;
+  always @(band_on) band_on_time = $realtime;
+  always @(posedge tone_ready) tone_rise_time = $realtime;
+  always @(posedge compare) if (band_on_time > tone_rise_time + 30.0) stale_compares++;
+
   function automatic real tank_amplitude(input real gain, input logic band_value);
     return INCIDENT_V * 10.0 ** (gain / 20.0) / (band_value ? BUFFER_HIGH : BUFFER_LOW);
   endfunction
@@ -189,10 +198,12 @@ module peak_search_tb;
   task automatic start_case(input string name);
     case_name = name;
     case_failed = 0;
+    stale_compares = 0;
     $display("case %s at %s", name, corner_name);
   endtask
 
   task automatic end_case;
+    check(stale_compares == 0, "compare on a new band before tone_ready rose again");
     $display("  %s", case_failed ? "failed" : "passed");
   endtask
 
@@ -370,7 +381,6 @@ module peak_search_tb;
     cycles(15);
     check(busy === 1'b1, "search not running");
     change_band(1'b0, 100.0);
-    check(band_on === 1'b1, "band taken before the running search ended");
     wait_done(done);
     check(done, "no search on the new band");
     if (done) judge_search(1'b0, 0);
@@ -520,9 +530,11 @@ module peak_search_tb;
     bit done;
     int hangs;
     logic band_value;
-    real unit_sigma, band_unit_sigma;
+    real unit_sigma, band_unit_sigma, offset_sigma;
+    string band_name;
     seed = 20261223;
     hangs = 0;
+    if (!$value$plusargs("offset_sigma=%f", offset_sigma)) $fatal(1, "offset_sigma missing");
     if (!$value$plusargs("unit_sigma=%f", unit_sigma)) $fatal(1, "unit_sigma missing");
     if (!$value$plusargs("band_unit_sigma=%f", band_unit_sigma)) $fatal(1, "band_unit_sigma missing");
     for (int b = 0; b < 2; b++) begin
@@ -533,7 +545,7 @@ module peak_search_tb;
     for (int draw = 0; draw < draws; draw++) begin
 
       // Draw the offset and each branch's MIM error
-      offset_v = OFFSET_SIGMA_V * $dist_normal(seed, 0, 1000000) / 1.0e6;
+      offset_v = offset_sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
       c_error_bit0 = unit_sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
       c_error_bit1 = unit_sigma / $sqrt(2.0) * $dist_normal(seed, 0, 1000000) / 1.0e6;
       c_error_bit2 = unit_sigma / 2.0 * $dist_normal(seed, 0, 1000000) / 1.0e6;
@@ -559,12 +571,14 @@ module peak_search_tb;
       if (draw % 100 == 99) $display("draw %0d done", draw + 1);
     end
     for (int b = 1; b >= 0; b--) begin
-      $write("| %s | %s | %0d | %.2f%% | %.3f dB |", corner_name, b ? "high" : "low", draws,
+      band_name = b ? "high" : "low";
+      $write("| %s | %s | %0d | %.1f%% | %.2f dB |", corner_name, band_name, draws,
              100.0 * lossy[b] / draws, worst[b]);
       for (int c = 0; c < 8; c++) $write(" %0d |", histogram[b][c]);
       $write("\n");
     end
     $display("hangs = %0d", hangs);
+    if (hangs != 0) $fatal(1, "%0d searches never ended", hangs);
   endtask
 
   initial begin
