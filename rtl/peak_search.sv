@@ -78,6 +78,18 @@ module peak_search (
     end
   endtask
 
+  // Go back to code 4 and wait for the tone
+  task automatic restart;
+    candidate <= FIRST_CODE;
+    best      <= FIRST_CODE;
+    code      <= FIRST_CODE;
+    count     <= 2'd0;
+    sample    <= 1'b1;
+    compare   <= 1'b0;
+    busy      <= 1'b1;
+    state     <= WAIT_TONE;
+  endtask
+
   // Step the codes and keep the best
   always_ff @(posedge clk or negedge reset_sync_n)
     if (!reset_sync_n) begin
@@ -95,14 +107,9 @@ module peak_search (
       case (state)
         IDLE:
           if (band_sync != band_on) begin
-            band_on   <= band_sync;
-            candidate <= FIRST_CODE;
-            best      <= FIRST_CODE;
-            code      <= FIRST_CODE;
-            sample    <= 1'b1;
-            busy      <= 1'b1;
+            band_on    <= band_sync;
             tone_armed <= !tone_sync;
-            state     <= WAIT_TONE;
+            restart();
           end
 
         // Nothing has been measured yet, so a band change here is taken at once.
@@ -123,8 +130,16 @@ module peak_search (
             state <= SETTLE;
           end
 
+        // A low of tone_ready during the search means that the tone has gone,
+        // for instance while the system retunes for a band change, so the
+        // codes judged from here on would be judged without it. The search
+        // starts again from code 4 once the tone is back. The low counts as
+        // the one that arms it, because it may last a single cycle.
         SETTLE:
-          if (count != 2'd0) begin
+          if (!tone_sync) begin
+            tone_armed <= 1'b1;
+            restart();
+          end else if (count != 2'd0) begin
             count <= count - 2'd1;
           end else if (candidate == FIRST_CODE) begin
             sample <= 1'b1;
@@ -138,7 +153,10 @@ module peak_search (
         // cmp was latched during the compare cycle and is read on its closing edge
         COMPARE: begin
           compare <= 1'b0;
-          if (cmp) begin
+          if (!tone_sync) begin
+            tone_armed <= 1'b1;
+            restart();
+          end else if (cmp) begin
             best   <= candidate;
             sample <= 1'b1;
             count  <= SAMPLE_HOLD;
@@ -149,7 +167,10 @@ module peak_search (
         end
 
         SAMPLE:
-          if (count != 2'd0) begin
+          if (!tone_sync) begin
+            tone_armed <= 1'b1;
+            restart();
+          end else if (count != 2'd0) begin
             count <= count - 2'd1;
           end else begin
             sample <= 1'b0;

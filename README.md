@@ -60,7 +60,7 @@ The model, the logic bench and reset test, and the flow are not built yet and st
 | tone_ready | input | vdd_logic CMOS, asynchronous | low while the tone is not ready, high once it is present at rf_in |
 | busy | output | vdd_logic CMOS | high while a search runs or waits for tone_ready |
 
-After reset and after each settled change of `band`, busy rises and the search holds code 4. Your system must then loop the tone at the band centre (8.2 GHz or 4.4 GHz, -30 dBm from 50 ohm) into rf_in, and drive tone_ready low and then high once the tone is present. The search starts only after it has seen tone_ready low and then high, so a tone_ready left high from the previous band does not start it. Hold tone_ready low for at least three clock cycles after reset is released and after each band change, because a shorter low can fall between the synchroniser's samples. Apply iref and both supplies at least 500 ns before tone_ready rises: the reference charges its 10 pF snubber, and blk_bias shows the bias settled 102 ns after iref reaches its value at ss_cold. The search then takes at most 41 clock cycles (410 ns), applies the best code and drops busy. A search whose tone never comes keeps waiting at code 4 with busy high. A band change during a running search is taken when it ends.
+After reset and after each settled change of `band`, busy rises and the search holds code 4. Your system must then loop the tone at the band centre (8.2 GHz or 4.4 GHz, -30 dBm from 50 ohm) into rf_in, and drive tone_ready low and then high once the tone is present. The search starts only after it has seen tone_ready low and then high, so a tone_ready left high from the previous band does not start it. Hold tone_ready low for at least three clock cycles after reset is released and after each band change, because a shorter low can fall between the synchroniser's samples. Apply iref and both supplies at least 500 ns before tone_ready rises: the reference charges its 10 pF snubber, and blk_bias shows the bias settled 102 ns after iref reaches its value at ss_cold. The search then takes at most 41 clock cycles (410 ns), applies the best code and drops busy. A search whose tone never comes keeps waiting at code 4 with busy high. A low of tone_ready during a running search ends it and returns the bank to code 4, so a band change with its drop of tone_ready restarts the search on the new band. A band change while tone_ready stays high is taken when the running search ends, and the next search then waits for tone_ready to be seen low and then high.
 
 ## Set-up
 

@@ -19,4 +19,4 @@ In band_change_and_back the synchronised band is the same at the end of the sear
 
 ## Fix
 
-Not applied yet, since it changes the search's sequence. A synchronised low of tone_ready during SETTLE, COMPARE or SAMPLE should end the search and return to WAIT_TONE at code 4 with sample high and the arming cleared, as after reset. A band change is then taken at once in WAIT_TONE, and the search starts again on the next rise of tone_ready. This covers both cases, and a source that loses its tone for any other reason too. A scratch copy of rtl/peak_search.sv with this change passed every case of the testbench at every corner (failures = 0, same parameters). Both cases stay in the testbench and are listed as failures until the fix is made.
+A synchronised low of tone_ready during SETTLE, COMPARE or SAMPLE now ends the search and returns to WAIT_TONE at code 4, with sample high and compare low, as after a band change. The low itself arms the search, because it may last a single cycle. A band change is then taken at once in WAIT_TONE, and the search starts again on the next rise of tone_ready. This also covers a source that loses its tone for any other reason. With the fix, `signoff sim signoff/uwb_lna.toml logic --corner tt` with the model's corner files from model/params gave failures = 0 and unknown_outputs = 0 (2026-12-23), where the unfixed RTL gave 13 failures with the same files. blk_cosim at tt gave the same figures as before the fix (code_final 6, code_final_all_win 3, search_cycles 30.99, busy_cycles 60, compares_before_retune 0).
