@@ -43,7 +43,7 @@ The calibration loop hangs on the tank. A preamp and emitter-follower rectifier 
 4. The search starts only after it has seen tone_ready low and then high. It samples code 4, then compares codes 5, 6, 7, 0, 1, 2 and 3 in turn against the best so far, with two settle cycles for each code. It takes at most 41 clock cycles (410 ns at 100 MHz).
 5. The search applies the best code and drops busy. You can then remove the tone and drop tone_ready.
 
-After a change of `band`, the search starts again from step 2: busy rises, the bank returns to code 4 on the new band, and the search waits for tone_ready to be seen low and then high. A tone_ready left high from the previous band does not start it. A band change during a running search is taken when the search ends. A search whose tone never comes keeps waiting at code 4 with busy high.
+After a change of `band`, the search starts again from step 2: busy rises, the bank returns to code 4 on the new band, and the search waits for tone_ready to be seen low and then high. A tone_ready left high from the previous band does not start it. A low of tone_ready during a running search ends it and returns the bank to code 4, so a band change with its drop of tone_ready restarts the search on the new band. A band change while tone_ready stays high is taken when the running search ends, and the next search then waits for tone_ready to be seen low and then high. A search whose tone never comes keeps waiting at code 4 with busy high.
 
 ## Results
 
