@@ -190,3 +190,27 @@ Changes found in simulation
      - moderate
      - The bench loads env with the sample-and-hold and the comparator and times the settling at the comparator's gate, and the filter resistor is 270 ohm. See ``doc/notes/cal_detector-settling.md``.
      - Rows ``detector_settle_high`` and ``detector_settle_low``.
+
+Findings of the model, the logic bench and the flow
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The search read tone_ready only while it waited. A system that drops tone_ready at a band change during a running search and raises it again before the search ends left the new band's search waiting at code 4 for good, and a band change and back during a search left codes judged without the tone (code 4 kept, 0.97 dB below the best).
+     - serious
+     - A synchronised low of tone_ready during a search ends it and returns to code 4, armed, so the search starts again once the tone is back. See ``doc/notes/peak_search-tone-lost-during-search.md``.
+     - Row ``logic_bench``, cases band_change_while_busy and band_change_and_back at every corner's model parameters; ``blk_cosim``.
+   * - The tank budget's 86 fF stand-in for the fixed tank loads is about 35 fF low. The model's load decks measure 119 fF at 8.2 GHz and 125 fF at 4.4 GHz at tt, most of it the buffer's input.
+     - minor
+     - None in the circuit, whose best codes already come from the whole-circuit runs. ``netlist/tank_budget.md`` gives the measured loads.
+     - Rows ``model_high`` and ``model_low`` (the model carries each load from its own deck).
+   * - In the flow, one Metal3 spacing violation between the clk pin and a supply via stack at the die's right edge held the detailed router for 28 of 31 passes. The run ended clean, but a third of the routing time went on it.
+     - minor
+     - The pins are kept off the left and right edges. Routing is clean after 4 passes. See ``doc/notes/peak_search-flow-pin-spacing.md``.
+     - Row ``flow_route``.
