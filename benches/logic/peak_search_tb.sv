@@ -6,7 +6,10 @@ module peak_search_tb;
   // -30 dBm from 50 ohm, as the incident wave's peak
   localparam real INCIDENT_V = 0.01;
 
-  // Buffer gain of the model's defaults, so that the tank amplitude is the model's own
+  // Buffer gains with which the detector law below was fitted. The fit fixes
+  // DETECTOR_GAIN over the buffer gain, so env does not depend on these values,
+  // and the tank amplitude is a scaled figure rather than the model's own
+  // (whose buffer gain is about 0.85 at tt).
   localparam real BUFFER_HIGH = 0.62;
   localparam real BUFFER_LOW = 0.66;
 

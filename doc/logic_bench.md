@@ -6,7 +6,7 @@ The peak search (rtl/peak_search.sv) is checked in Icarus against the real-numbe
 
 | Block | Equation | Values | Taken from |
 |---|---|---|---|
-| Tank amplitude | A = 10 mV x 10^(gain_db/20) / A_buf | 10 mV is the incident wave of -30 dBm from 50 ohm; A_buf is the model's default buffer gain (0.62 high band, 0.66 low band) | the model |
+| Tank amplitude | A = 10 mV x 10^(gain_db/20) / A_buf | 10 mV is the incident wave of -30 dBm from 50 ohm; A_buf is 0.62 (high band) and 0.66 (low band), the values with which the detector law was fitted. Only k over A_buf enters env, so A is a scaled figure, not the model's own tank amplitude (its buffer gain is about 0.85 at tt) | the gain from the model |
 | Detector | env settles to env_idle + k A with time constant tau | env_idle = 0.1185 V, k = 2.42, tau = 2.7 ns | k and env_idle are a straight-line fit to env against gain over the eight codes of `calibrate_high` at tt (residuals within 5 mV). env_idle agrees with the 0.118 V of `blk_detector` at tt, and tau is its 8.83 ns settling of a 25 mV step to 1 mV |
 | Sample-and-hold | held = env while sample is high, env plus the pedestal when sample falls | pedestal -0.1 mV | `blk_sample_hold`, doc/notes/cal_sample_hold-hot-window.md (tt, 0.15 to 0.25 V) |
 | Comparator | cmp = (env - held > threshold + offset), decided at the rise of compare and held until the next one | threshold straight between its values at env 0.15 and 0.50 V for each corner, decision after 7.4 ns | `blk_comparator` at every corner, doc/notes/cal_comparator-offset.md. 7.4 ns is the slowest decision (ss_cold) |
@@ -52,4 +52,4 @@ It calls `benches/logic.py` with the five corner files of model/params, compiles
 
 ## Results
 
-`signoff sim signoff/uwb_lna.toml logic --corner tt -D lna_params=build/params` on 2026-12-23, with an empty parameter file for each corner, so that only the comparator's threshold changes between corners: failures = 10, unknown_outputs = 0. The ten failures are band_change_while_busy and band_change_and_back at each of the five corners (doc/notes/peak_search-tone-lost-during-search.md). Every other case passes at every corner. The planted fault tests/faults/best_not_updated.patch raises the count to 35.
+`signoff sim signoff/uwb_lna.toml logic --corner tt` on 2026-12-23, with the five corner files of model/params: failures = 0, unknown_outputs = 0. Before the search ended on a low of tone_ready, the same run gave 13 failures, in band_change_while_busy at every corner and band_change_and_back at every corner (doc/notes/peak_search-tone-lost-during-search.md). The planted fault tests/faults/best_not_updated.patch, applied to a copy and run through benches/logic.py with the same files, gives failures = 68.

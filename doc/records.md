@@ -48,19 +48,29 @@ The peak search runs in Icarus on the gain model and the front-end models of the
 
 Bit k holds 2^k units and the band branch eight, so a branch's error has the unit sigma over the square root of its unit count. The offset was measured at tt only and is used at every corner.
 
-You can repeat the record with `make records-calibration`, which runs 1000 draws at each corner from model/params. It takes about 30 s of CPU a corner. The table below comes from `make records-calibration LNA_PARAMS_DIR=build/params` on 2026-12-23, with an empty parameter file for each corner, because the corner files of the model were not there yet. The gain model therefore ran at its defaults at every corner, and only the comparator's threshold changed between corners.
+You can repeat the record with `make records-calibration`, which runs 1000 draws at each corner from the corner files in model/params. It takes about 30 s of CPU a corner. The table below comes from `make records-calibration` on 2026-12-23, with the corner files of that day's `make model-params` and the peak search that ends a search on a low of tone_ready.
 
 | Corner | Band | Draws | Loss over 1 dB | Worst loss | Code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | high | 1000 | 0.0% | 0.00 dB | 0 | 0 | 0 | 1000 | 0 | 0 | 0 | 0 |
+| tt | high | 1000 | 0.0% | 0.00 dB | 0 | 0 | 1000 | 0 | 0 | 0 | 0 | 0 |
 | tt | low | 1000 | 0.0% | 0.00 dB | 0 | 0 | 0 | 0 | 1000 | 0 | 0 | 0 |
-| ss_hot | high | 1000 | 0.0% | 0.00 dB | 0 | 0 | 0 | 1000 | 0 | 0 | 0 | 0 |
-| ss_hot | low | 1000 | 0.0% | 0.00 dB | 0 | 0 | 0 | 0 | 1000 | 0 | 0 | 0 |
-| ss_cold | high | 1000 | 0.0% | 0.00 dB | 0 | 0 | 0 | 1000 | 0 | 0 | 0 | 0 |
-| ss_cold | low | 1000 | 0.0% | 0.00 dB | 0 | 0 | 0 | 0 | 1000 | 0 | 0 | 0 |
+| ss_hot | high | 1000 | 0.0% | 0.00 dB | 0 | 0 | 1000 | 0 | 0 | 0 | 0 | 0 |
+| ss_hot | low | 1000 | 0.0% | 0.13 dB | 981 | 19 | 0 | 0 | 0 | 0 | 0 | 0 |
+| ss_cold | high | 1000 | 0.0% | 0.00 dB | 0 | 0 | 1000 | 0 | 0 | 0 | 0 | 0 |
+| ss_cold | low | 1000 | 0.0% | 0.16 dB | 240 | 759 | 1 | 0 | 0 | 0 | 0 | 0 |
 | ff_hot | high | 1000 | 0.0% | 0.00 dB | 0 | 0 | 0 | 1000 | 0 | 0 | 0 | 0 |
-| ff_hot | low | 1000 | 0.0% | 0.00 dB | 0 | 0 | 0 | 0 | 1000 | 0 | 0 | 0 |
+| ff_hot | low | 1000 | 0.0% | 0.08 dB | 0 | 0 | 0 | 0 | 0 | 961 | 39 | 0 |
 | ff_cold | high | 1000 | 0.0% | 0.00 dB | 0 | 0 | 0 | 1000 | 0 | 0 | 0 | 0 |
-| ff_cold | low | 1000 | 0.0% | 0.00 dB | 0 | 0 | 0 | 0 | 1000 | 0 | 0 | 0 |
+| ff_cold | low | 1000 | 0.0% | 0.10 dB | 0 | 0 | 0 | 0 | 0 | 703 | 297 | 0 |
+| tt | high | 1000 | 0.0% | 0.00 dB | 0 | 0 | 1000 | 0 | 0 | 0 | 0 | 0 |
+| tt | low | 1000 | 0.0% | 0.00 dB | 0 | 0 | 0 | 0 | 1000 | 0 | 0 | 0 |
+| ss_hot | high | 1000 | 0.0% | 0.00 dB | 0 | 0 | 1000 | 0 | 0 | 0 | 0 | 0 |
+| ss_hot | low | 1000 | 0.0% | 0.13 dB | 981 | 19 | 0 | 0 | 0 | 0 | 0 | 0 |
+| ss_cold | high | 1000 | 0.0% | 0.00 dB | 0 | 0 | 1000 | 0 | 0 | 0 | 0 | 0 |
+| ss_cold | low | 1000 | 0.0% | 0.16 dB | 240 | 759 | 1 | 0 | 0 | 0 | 0 | 0 |
+| ff_hot | high | 1000 | 0.0% | 0.00 dB | 0 | 0 | 0 | 1000 | 0 | 0 | 0 | 0 |
+| ff_hot | low | 1000 | 0.0% | 0.08 dB | 0 | 0 | 0 | 0 | 0 | 961 | 39 | 0 |
+| ff_cold | high | 1000 | 0.0% | 0.00 dB | 0 | 0 | 0 | 1000 | 0 | 0 | 0 | 0 |
+| ff_cold | low | 1000 | 0.0% | 0.10 dB | 0 | 0 | 0 | 0 | 0 | 703 | 297 | 0 |
 
-Every draw kept the model's best code, and no search failed to end. At the model's defaults the high band's best code (3) leads code 4 by 0.97 dB and 23.7 mV of env, and the low band's best code is code 4, the first sample, and draws of this size did not move the result. The record says little about the circuit until it is repeated with the corner files, and the detector law, fitted at tt in the high band, is steeper near the peak than the transistor run (doc/logic_bench.md).
+No draw lost more than 1 dB, and no search failed to end. In the high band every draw kept the model's best code (2 at tt and the slow corners, 3 at the fast corners). In the low band the two or three best codes lie within about 0.2 dB of each other, and the comparator offset and the MIM draws decide between them: at ss_cold 759 draws kept code 1 and 240 kept code 0, and the worst loss was 0.16 dB (ss_cold). The record uses the detector law fitted at tt in the high band at every corner, which is steeper near the peak than the transistor run (doc/logic_bench.md), so it can read a close step as a win more readily than the circuit.
