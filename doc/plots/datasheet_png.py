@@ -22,19 +22,20 @@ CORNER_STYLES = {"tt": "-", "ss_hot": "--", "ss_cold": "-.", "ff_hot": ":", "ff_
 DPI = 100
 
 
-def best_code(folder, band):
-    gains = rf_post.tone_gains(folder, band)
-    return max(gains, key=gains.get), gains
+def calibrated_code(run, band, corner):
+    """The code that the whole-circuit calibration kept at this corner."""
+    text = (run / f"calibrate_{band}" / corner / "post.log").read_text()
+    return int(model_bench.read_figures(text, ["code"])["code"])
 
 
 def rf_curves(run, band, corners, output):
-    """S21, S11 and NF against frequency at the best code at the tone."""
+    """S21, S11 and NF against frequency at the code that calibration kept."""
     bench, title = BANDS[band]
     limits = rf_post.BANDS[band]
     figure, axes = plt.subplots(1, 3, figsize=(10, 3.0))
     for corner in corners:
         folder = run / bench / corner
-        code, _ = best_code(folder, band)
+        code = calibrated_code(run, band, corner)
         _, forward = wrdata.read(folder / f"{band}_c{code}_fwd.txt", columns=5, scale="frequency")
         _, noise = wrdata.read(folder / f"{band}_c{code}_noise.txt", columns=2, scale="frequency")
         frequency = forward[:, 0] / 1e9
@@ -57,7 +58,7 @@ def rf_curves(run, band, corners, output):
     axes[1].axhline(-6, color="red", linewidth=0.8)
     axes[2].axhline(5, color="red", linewidth=0.8)
     axes[0].legend(fontsize=7)
-    figure.suptitle(f"{title}, best code at the {limits['centre'] / 1e9:g} GHz tone", fontsize=9)
+    figure.suptitle(f"{title}, code kept by calibration at the {limits['centre'] / 1e9:g} GHz tone", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=DPI)
     plt.close(figure)

@@ -20,7 +20,7 @@ swallow-tune is a band-switchable ultra-wideband low-noise amplifier for an auto
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/uwb_lna.toml` of the fresh-clone run of `.ci/run` on 2026-12-23 (1144 s for the whole of CI on 8 cores). lna_cascode and lna_capbank are simulated from their extracted layouts in every bench. lna_buffer, lna_bias and the calibration blocks are schematics with estimated wire loads, so signoff reports every row as met on the schematic. No figure comes from the model yet. The worst corner is the worst of tt, ss_hot, ss_cold, ff_hot and ff_cold, and the mismatch rows take five fixed-seed samples at tt.
+Every figure below comes from one `signoff run signoff/uwb_lna.toml` on 2026-12-23 of the design at commit c77140c, which ended in SIGNOFF PASS. lna_cascode and lna_capbank are simulated from their extracted layouts in every bench. lna_buffer, lna_bias and the calibration blocks are schematics with estimated wire loads, so signoff reports the RF rows as met on the schematic. The worst corner is the worst of tt, ss_hot, ss_cold, ff_hot and ff_cold, and the mismatch rows take five fixed-seed samples at tt. The datasheet (doc/datasheet.md) has the full table with the typical figures, the curves and the operating conditions.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -36,13 +36,19 @@ Every figure below comes from the `signoff run signoff/uwb_lna.toml` of the fres
 | Calibration error, 8.2 GHz tone | at most 1 dB | 0 dB | every corner |
 | Calibration error, 4.4 GHz tone | at most 1 dB | 0.23 dB | ff_cold |
 | Calibration error under mismatch, 8.2 GHz tone | at most 1 dB | 0 dB | tt, every sample |
-| Calibration error under mismatch, 4.4 GHz tone | at most 1 dB | 0.04 dB | tt, sample 3 |
+| Calibration error under mismatch, 4.4 GHz tone | at most 1 dB | 0.044 dB | tt, sample 3 |
 | Total power, both supplies | at most 24 mW | 16.35 mW | tt only |
+| Model against transistor S21, 8.2 GHz (model) | at most 1 dB | 0.019 dB | ff_cold |
+| Model against transistor S21, 4.4 GHz (model) | at most 1 dB | 0.064 dB | ff_cold |
+| Failed checks of the logic testbench (RTL) | 0 | 0 | five corners' model parameters |
+| Outputs unknown after reset, Icarus (RTL) | 0 | 0 | |
+| Setup and hold slack at 100 MHz, 5% derate (routed) | at least 0 ns | 4.64 and 0.38 ns slow, 4.85 and 0.13 ns fast | |
+| Detailed router violations (routed) | 0 | 0 | |
 | NF at 8.2 GHz (stretch) | at most 3.5 dB | 1.39 dB | tt only |
 
-The project adds its own rows on the blocks, each at every corner: the overshoot of the reference loop (6.9% against 20%), the detector's settling at the comparator's gate (12.7 ns against 14 ns), a win at every env level from 0.15 to 0.50 V, the comparator's threshold sigma over 16 seeds (0.64 mV against 0.67 mV), the hold error over the longest hold, and the tone_ready re-arm. The drawn blocks have their own configurations: `signoff/lna_cascode.toml` (effective fT of Q1, 30.25 GHz extracted at ss_hot against 30 GHz) and `signoff/lna_capbank.toml` (fine LSB at 8.2 GHz), each with DRC and LVS, and both end in SIGNOFF PASS.
+The project adds its own rows on the blocks, each at every corner: the overshoot of the reference loop (6.9% against 20%), the detector's settling at the comparator's gate (12.7 ns against 14 ns), a win at every env level from 0.15 to 0.50 V, the comparator's threshold sigma over 16 seeds (0.64 mV against 0.67 mV), the hold error over the longest hold (0.43 mV against 0.5 mV), and the tone_ready re-arm. The drawn blocks have their own configurations: `signoff/lna_cascode.toml` (effective fT of Q1, 30.25 GHz extracted at ss_hot against 30 GHz) and `signoff/lna_capbank.toml` (fine LSB at 8.2 GHz), each with DRC and LVS. Three planted faults are caught in that run (a mistyped C_in by s11_high, code0 and code1 swapped at the bank by model_high, and a best code not updated on a win by logic_bench), and a layout fault by the LVS of lna_capbank.
 
-The model, the logic bench and reset test, and the flow are not built yet and stand in `signoff/pending` with every other open item, so the run of `signoff/uwb_lna.toml` ends in SIGNOFF OPEN, not SIGNOFF PASS.
+Open items of the design stand in `signoff/pending`: the RF rows on undrawn blocks, the comparator's threshold floor at ff_hot, and the CPU time of a calibrate run.
 
 ## Ports
 
@@ -66,7 +72,7 @@ After reset and after each settled change of `band`, busy rises and the search h
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models (d_cosim), Icarus Verilog 13, KLayout 0.30 for the layout scripts, Magic and netgen for signoff's LVS and extraction, GNU make, Python 3 with venv, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` is signed off, and an open item is listed in `signoff/pending`.
 
-To set up and run the sign-off of every configuration in signoff/ (about 19 minutes on 8 cores):
+To set up and run the sign-off of every configuration in signoff/ (about 25 minutes on 8 cores):
 
     make signoff
 

@@ -47,12 +47,91 @@ After a change of `band`, the search starts again from step 2: busy rises, the b
 
 ## Results
 
-RESULTS
+Every figure below comes from one `signoff run signoff/uwb_lna.toml` on 2026-12-23 of the design at commit c77140c, which ended in SIGNOFF PASS (1295 s for the spec group on 8 cores). The Source column says what was simulated:
+
+- *Extracted core*: the whole signal path on transistors, with lna_cascode and lna_capbank simulated from their extracted layouts and lna_buffer, lna_bias and cal_detector as schematics with estimated wire loads. signoff labels these rows "met on the schematic", because three of the blocks in the bench are not drawn.
+- *Schematic*: a block bench whose blocks are all schematics.
+- *Model*: the real-number model of model/uwb_lna_model.sv, with parameters from block simulations at the same corner.
+- *RTL* and *routed*: peak_search in Icarus, and peak_search through the OpenROAD flow.
+
+The corners are tt (1.5 V, 1.2 V, 27 C), ss_hot and ss_cold (1.425 V, 1.08 V, 125 C and -40 C, worst-case passives and HBT), and ff_hot and ff_cold (1.575 V, 1.32 V, best-case passives and HBT). Worst is the worst over the five corners unless the row says otherwise.
+
+### RF performance after calibration
+
+| Parameter | Condition | Typical (tt) | Worst | Worst corner | Limit | Source |
+|---|---|---|---|---|---|---|
+| S21 | 8.2 GHz, every code within 1 dB of the best | 17.29 dB | 14.72 dB | ss_hot | at least 12 dB | extracted core |
+| S21 | 4.4 GHz, every code within 1 dB of the best | 16.56 dB | 13.02 dB | ss_hot | at least 10 dB | extracted core |
+| NF, highest in band | 6 to 10.4 GHz | 2.13 dB | 3.69 dB | ss_hot | at most 5 dB | extracted core |
+| NF, highest in band | 3.25 to 5.6 GHz | 2.34 dB | 3.75 dB | ss_hot | at most 5 dB | extracted core |
+| NF | 8.2 GHz | 1.39 dB | | tt only | at most 3.5 dB (stretch) | extracted core |
+| S11, highest in band | 6 to 10.4 GHz | -11.29 dB | -9.24 dB | ff_hot | at most -6 dB | extracted core |
+| S11, highest in band | 3.25 to 5.6 GHz | -10.35 dB | -8.89 dB | ff_hot | at most -6 dB | extracted core |
+| Stability factor mu, lowest | 0.1 to 20 GHz, both bands | 1.015 | 1.010 (at 0.1 GHz) | ff_cold | at least 1 | extracted core |
+| IIP3 | 8.15 and 8.25 GHz, -30 dBm each | -6.58 dBm | -9.18 dBm | ff_cold | at least -15 dBm | extracted core |
+| Total power | both supplies, calibrated | 16.35 mW | | tt only | at most 24 mW | extracted core |
+
+### Calibration
+
+| Parameter | Condition | Typical (tt) | Worst | Worst corner | Limit | Source |
+|---|---|---|---|---|---|---|
+| Gain after calibration | whole IP, 8.2 GHz tone | 17.49 dB | 15.09 dB | ss_hot | at least 12 dB | extracted core |
+| Calibration error | best code's gain less the kept code's, 8.2 GHz | 0 dB | 0 dB | every corner | at most 1 dB | extracted core |
+| Calibration error | 4.4 GHz | 0.04 dB | 0.23 dB | ff_cold | at most 1 dB | extracted core |
+| Calibration error under mismatch | 5 seeds at tt, 8.2 GHz and 4.4 GHz | 0 dB and 0.03 to 0.04 dB | 0 dB and 0.044 dB | tt sample 3 | at most 1 dB | extracted core |
+| Gain spread over the eight codes | 8.2 GHz and 4.4 GHz tone | 6.67 dB and 0.94 dB | | tt | | extracted core |
+| Search time | tone_ready rising to busy falling, 8.2 and 4.4 GHz | 370 and 330 ns | | | at most 41 cycles of the search, plus the synchroniser | extracted core |
+| Calibration loss over 1 dB | 1000 draws of comparator offset and bank mismatch at each corner and band | 0% | 0%, worst loss 0.16 dB | ss_cold, low band | | model and RTL (doc/records.md) |
+
+### Model and logic
+
+| Parameter | Condition | Typical (tt) | Worst | Worst corner | Limit | Source |
+|---|---|---|---|---|---|---|
+| Model error against transistor S21 | 8.2 GHz, largest over the eight codes | 0.015 dB | 0.019 dB | ff_cold | at most 1 dB | model against extracted core |
+| Model error against transistor S21 | 4.4 GHz, largest over the eight codes | 0.038 dB | 0.064 dB | ff_cold | at most 1 dB | model against extracted core |
+| Failed checks of the logic testbench | 12 cases at each corner's model parameters | 0 | | | 0 | RTL |
+| Outputs unknown after reset | Icarus | 0 | | | 0 | RTL |
+| Setup and hold slack, slow corner | 100 MHz, 5% derate | 4.64 ns and 0.38 ns | | | at least 0 | routed |
+| Setup and hold slack, fast corner | 100 MHz, 5% derate | 4.85 ns and 0.13 ns | | | at least 0 | routed |
+| Detailed router violations | | 0 | | | 0 | routed |
+
+### Calibration blocks
+
+| Parameter | Condition | Worst | Worst corner | Limit | Source |
+|---|---|---|---|---|---|
+| Reference loop overshoot | 10 uA step of iref, 2 fF, 1 pF and 10 pF at the pin | 6.9% | ff_cold | at most 20% | schematic |
+| Detector settling to 1 mV at the comparator's gate | 1 dB or 3 dB step of the 8.2 and 4.4 GHz tone | 12.0 and 12.7 ns | ss_hot | at most 14 ns | schematic |
+| Comparator threshold sigma | env 0.15 V, 16 seeds at tt | 0.64 mV | tt | at most 0.666 mV | schematic |
+| Hold error | pedestal and droop over 210 ns, env 0.15 to 0.50 V | 0.43 mV | ss_cold | at most 0.5 mV | schematic |
+| env levels without a win | 0.15 to 0.50 V | 0 | | 0 | schematic |
 
 ## Curves
 
-CURVES
+The curves are drawn by doc/plots/datasheet_png.py (`make datasheet-plots`) from the run named above, at tt and at ss_hot, the corner of the lowest S21. S21, S11 and NF are taken at the code that the whole-circuit calibration kept at that corner (high band: code 2 at both corners; low band: code 4 at tt and code 0 at ss_hot). The band is shaded, and a red line marks the limit.
+
+![S21, S11 and NF, high band](plots/rf_high.png)
+
+![S21, S11 and NF, low band](plots/rf_low.png)
+
+Gain against code at both band centres, transistors (lines) against the model (crosses), from the model bench:
+
+![Gain against code](plots/gain_code.png)
+
+One calibration at 8.2 GHz and tt. The bank holds code 4 and held tracks env until the tone is there and the first sample closes. The search then steps codes 5, 6, 7, 0, 1, 2 and 3. Code 1 and code 2 beat held and are sampled, and the search applies code 2 and drops busy.
+
+![Calibration run](plots/calibration.png)
+
+The model's gain against frequency for every code and corner is in doc/records.md. The two drawn blocks:
+
+![lna_cascode layout](plots/lna_cascode_layout.png)
+
+![lna_capbank layout](plots/lna_capbank_layout.png)
 
 ## Limitations
 
-LIMITATIONS
+- lna_buffer, lna_bias and the calibration blocks are not drawn. Their figures come from schematics with estimated wire loads, so every RF row is reported as met on the schematic rather than on an extracted layout.
+- The designed comparator threshold falls to 2.84 mV at ff_hot with env at 0.15 V, below the 3 mV floor of the design's threshold budget. With the 3-sigma spread and the hold error the effective threshold can reach about -0.2 mV there. The calibration rows still hold at that corner, and the 1000-draw record shows no loss over 1 dB.
+- A calibrate run of the whole IP takes 310 to 545 s of CPU in ngspice, depending on the corner and on the load of the machine, against the design's cap of 240 s.
+- NF is from .noise, which ngspice computes for the linearised circuit. The noise of the switching calibration blocks is not included, and they are idle once calibration has ended.
+- The model holds the transconductance and the buffer gain at their band-centre values, so its gain away from 8.2 and 4.4 GHz shows the tank's shape only.
+- The coils are lumped models (Q = 15 at 6 GHz) outside the drawn core.
