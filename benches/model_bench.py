@@ -159,10 +159,10 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def testbench_text(parameter_file):
-    """Icarus bench that prints the model's gain at both band centres for every code."""
+def wrapper_text(module, parameter_file, body):
+    """Icarus bench around the model with one parameter file; body is the initial block's statements."""
     return f"""`timescale 1ns / 1ps
-module model_tb;
+module {module};
   logic band;
   logic [2:0] code;
   real freq_ghz, gain_db;
@@ -175,34 +175,44 @@ module model_tb;
       .gain_db(gain_db));
 
   initial begin
-    for (int b = 1; b >= 0; b--)
-      for (int c = 0; c < 8; c++) begin
-        band = b;
-        code = c;
-        freq_ghz = b ? 8.2 : 4.4;
-        #1 $display("gain band=%0d code=%0d db=%.6f", b, c, gain_db);
-      end
+{body}
     $finish;
   end
 endmodule
 """
 
 
-def run_model(parameter_file, folder):
-    """Compile and run the model with the parameter file; gains by (band, code)."""
-    bench = folder / "model_tb.sv"
-    bench.write_text(testbench_text(parameter_file.resolve()))
-    binary = folder / "model_tb.vvp"
-    print("running the model in Icarus", flush=True)
+def run_icarus(module, bench_text, folder):
+    """Compile the bench with the model and run it; its printed output."""
+    bench = folder / f"{module}.sv"
+    bench.write_text(bench_text)
+    binary = folder / f"{module}.vvp"
     compile_run = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(MODEL), str(bench)],
                                  capture_output=True, text=True)
     if compile_run.returncode != 0:
         raise BenchError(f"iverilog failed: {compile_run.stderr.strip()}")
     result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
-    (folder / "model_tb.log").write_text(result.stdout + result.stderr)
+    (folder / f"{module}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"vvp exited with {result.returncode}")
-    return read_model_gains(result.stdout)
+    return result.stdout
+
+
+def testbench_text(parameter_file):
+    """Icarus bench that prints the model's gain at both band centres for every code."""
+    return wrapper_text("model_tb", parameter_file, """    for (int b = 1; b >= 0; b--)
+      for (int c = 0; c < 8; c++) begin
+        band = b;
+        code = c;
+        freq_ghz = b ? 8.2 : 4.4;
+        #1 $display("gain band=%0d code=%0d db=%.6f", b, c, gain_db);
+      end""")
+
+
+def run_model(parameter_file, folder):
+    """Compile and run the model with the parameter file; gains by (band, code)."""
+    print("running the model in Icarus", flush=True)
+    return read_model_gains(run_icarus("model_tb", testbench_text(parameter_file.resolve()), folder))
 
 
 def read_model_gains(text):

@@ -5,12 +5,11 @@ import argparse
 import csv
 import math
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
-from model_bench import MODEL, BenchError
+from model_bench import BenchError, run_icarus, wrapper_text
 
 SWEEPS = {1: (5.0, 11.5), 0: (3.0, 6.0)}
 STEP_GHZ = 0.025
@@ -29,26 +28,7 @@ def sweep_bench(parameter_file):
         freq_ghz = {start} + i * {STEP_GHZ};
         #1 $display("point band=%0d code=%0d freq=%.4f db=%.6f", band, code, freq_ghz, gain_db);
       end""")
-    body = "\n".join(loops)
-    return f"""`timescale 1ns / 1ps
-module model_sweep;
-  logic band;
-  logic [2:0] code;
-  real freq_ghz, gain_db;
-
-  uwb_lna_model #(
-`include "{parameter_file}"
-  ) dut (
-      .band(band), .code(code), .freq_ghz(freq_ghz),
-      .c_error_band(0.0), .c_error_bit0(0.0), .c_error_bit1(0.0), .c_error_bit2(0.0),
-      .gain_db(gain_db));
-
-  initial begin
-{body}
-    $finish;
-  end
-endmodule
-"""
+    return wrapper_text("model_sweep", parameter_file, "\n".join(loops))
 
 
 def expected_points():
@@ -74,17 +54,7 @@ def sweep(parameter_file, folder):
     parameter_file = Path(parameter_file).resolve()
     if not parameter_file.is_file():
         raise BenchError(f"{parameter_file}: no such file")
-    bench = folder / "model_sweep.sv"
-    bench.write_text(sweep_bench(parameter_file))
-    binary = folder / "model_sweep.vvp"
-    compile_run = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(MODEL), str(bench)],
-                                 capture_output=True, text=True)
-    if compile_run.returncode != 0:
-        raise BenchError(f"iverilog failed on {parameter_file.name}: {compile_run.stderr.strip()}")
-    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError(f"vvp exited with {result.returncode}")
-    return read_points(result.stdout)
+    return read_points(run_icarus("model_sweep", sweep_bench(parameter_file), folder))
 
 
 def main():
