@@ -20,7 +20,7 @@ swallow-tune is a band-switchable ultra-wideband low-noise amplifier for an auto
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/uwb_lna.toml` on 2026-12-23 (15:52 to 16:19 UTC) of the design of commit a2facfc, which ended in SIGNOFF PASS. lna_cascode and lna_capbank are simulated from their extracted layouts in every bench. lna_buffer, lna_bias and the calibration blocks are schematics with estimated wire loads, so signoff reports the RF rows as met on the schematic. The worst corner is the worst of tt, ss_hot, ss_cold, ff_hot and ff_cold, and the mismatch rows take five fixed-seed samples at tt. The datasheet (doc/datasheet.md) has the full table with the typical figures, the curves and the operating conditions.
+Every figure below comes from one `signoff run signoff/uwb_lna.toml` on 2026-12-23 (15:52 to 16:19 UTC) of the design of commit a2facfc, which ended in SIGNOFF PASS. The fresh-clone run of `.ci/run` on commit d51b57d (1250 s on 8 cores, every configuration SIGNOFF PASS) printed the same value for every row. lna_cascode and lna_capbank are simulated from their extracted layouts in every bench. lna_buffer, lna_bias and the calibration blocks are schematics with estimated wire loads, so signoff reports the RF rows as met on the schematic. The worst corner is the worst of tt, ss_hot, ss_cold, ff_hot and ff_cold, and the mismatch rows take five fixed-seed samples at tt. The datasheet (doc/datasheet.md) has the full table with the typical figures, the curves and the operating conditions.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|

@@ -47,7 +47,7 @@ After a change of `band`, the search starts again from step 2: busy rises, the b
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/uwb_lna.toml` on 2026-12-23 (15:52 to 16:19 UTC), which ended in SIGNOFF PASS (1295 s for the spec group on 8 cores). It ran on the design of commit a2facfc, which the later commits up to c77140c leave unchanged apart from documents and one comment in the logic testbench. The Source column says what was simulated:
+Every figure below comes from one `signoff run signoff/uwb_lna.toml` on 2026-12-23 (15:52 to 16:19 UTC), which ended in SIGNOFF PASS (1295 s for the spec group on 8 cores). It ran on the design of commit a2facfc, which the later commits up to c77140c leave unchanged apart from documents and one comment in the logic testbench. The fresh-clone run of `.ci/run` on commit d51b57d (1250 s on 8 cores, every configuration SIGNOFF PASS) printed the same value for every row. The Source column says what was simulated:
 
 - *Extracted core*: the whole signal path on transistors, with lna_cascode and lna_capbank simulated from their extracted layouts and lna_buffer, lna_bias and cal_detector as schematics with estimated wire loads. signoff labels these rows "met on the schematic", because three of the blocks in the bench are not drawn.
 - *Schematic*: a block bench whose blocks are all schematics.
