@@ -89,7 +89,7 @@ The corners are tt (1.5 V, 1.2 V, 27 C), ss_hot and ss_cold (1.425 V, 1.08 V, 12
 |---|---|---|---|---|---|---|
 | Model error against transistor S21 | 8.2 GHz, largest over the eight codes | 0.015 dB | 0.019 dB | ff_cold | at most 1 dB | model against extracted core |
 | Model error against transistor S21 | 4.4 GHz, largest over the eight codes | 0.038 dB | 0.064 dB | ff_cold | at most 1 dB | model against extracted core |
-| Failed checks of the logic testbench | 12 cases at each corner's model parameters | 0 | | | 0 | RTL |
+| Failed checks of the logic testbench | 13 cases at each corner's model parameters | 0 | | | 0 | RTL |
 | Outputs unknown after reset | Icarus | 0 | | | 0 | RTL |
 | Setup and hold slack, slow corner | 100 MHz, 5% derate | 4.64 ns and 0.38 ns | | | at least 0 | routed |
 | Setup and hold slack, fast corner | 100 MHz, 5% derate | 4.85 ns and 0.13 ns | | | at least 0 | routed |
