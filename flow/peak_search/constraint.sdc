@@ -16,8 +16,10 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # The comparator latches during the compare cycle, so cmp settles at least
-# 1 ns after the clock edge that raises compare and at most 4 ns after it.
-set_input_delay -clock clk -max 4.0 [get_ports cmp]
+# 1 ns after the clock edge that raises compare. Its slowest decision is
+# 7.7 ns (blk_comparator at the slow_cold crossing), and 0.3 ns more covers
+# the pin buffers on compare, so cmp is bounded at 8 ns.
+set_input_delay -clock clk -max 8.0 [get_ports cmp]
 set_input_delay -clock clk -min 1.0 [get_ports cmp]
 
 # Asynchronous inputs
