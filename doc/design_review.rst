@@ -214,3 +214,7 @@ Findings of the model, the logic bench and the flow
      - minor
      - The pins are kept off the left and right edges. Routing is clean after 4 passes. See ``doc/notes/peak_search-flow-pin-spacing.md``.
      - Row ``flow_route``.
+   * - The flow's constraints bounded cmp at 4 ns after the clock edge that raises compare, while the comparator's slowest decision is 7.7 ns, so the flow timed a faster cmp than the circuit gives.
+     - moderate
+     - The maximum input delay of cmp is 8 ns. Setup slack at the slow corner fell from 4.64 to 0.83 ns and stays positive. See ``doc/notes/peak_search-flow-cmp-delay.md``.
+     - Rows ``flow_setup_slow`` and ``flow_setup_fast``.

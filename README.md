@@ -20,7 +20,7 @@ swallow-tune is a band-switchable ultra-wideband low-noise amplifier for an auto
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/uwb_lna.toml` on 2026-12-23 (15:52 to 16:19 UTC) of the design of commit a2facfc, which ended in SIGNOFF PASS. The fresh-clone run of `.ci/run` on commit d51b57d (1250 s on 8 cores, every configuration SIGNOFF PASS) printed the same value for every row. lna_cascode and lna_capbank are simulated from their extracted layouts in every bench. lna_buffer, lna_bias and the calibration blocks are schematics with estimated wire loads, so signoff reports the RF rows as met on the schematic. The worst corner is the worst of tt, ss_hot, ss_cold, ff_hot and ff_cold, and the mismatch rows take five fixed-seed samples at tt. The datasheet (doc/datasheet.md) has the full table with the typical figures, the curves and the operating conditions.
+Every figure below comes from one `signoff run signoff/uwb_lna.toml` on 2026-12-23 (15:52 to 16:19 UTC) of the design of commit a2facfc, which ended in SIGNOFF PASS. The fresh-clone run of `.ci/run` on commit d51b57d (1250 s on 8 cores, every configuration SIGNOFF PASS) printed the same value for every row. The slack figures come from the later fresh-clone run on commit 38643f9 (1488 s, every configuration SIGNOFF PASS), after the flow's constraint on cmp was raised to the comparator's slowest decision (doc/notes/peak_search-flow-cmp-delay.md); every other row printed the same value there. lna_cascode and lna_capbank are simulated from their extracted layouts in every bench. lna_buffer, lna_bias and the calibration blocks are schematics with estimated wire loads, so signoff reports the RF rows as met on the schematic. The worst corner is the worst of tt, ss_hot, ss_cold, ff_hot and ff_cold, and the mismatch rows take five fixed-seed samples at tt. The datasheet (doc/datasheet.md) has the full table with the typical figures, the curves and the operating conditions.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -42,7 +42,7 @@ Every figure below comes from one `signoff run signoff/uwb_lna.toml` on 2026-12-
 | Model against transistor S21, 4.4 GHz (model) | at most 1 dB | 0.064 dB | ff_cold |
 | Failed checks of the logic testbench (RTL) | 0 | 0 | five corners' model parameters |
 | Outputs unknown after reset, Icarus (RTL) | 0 | 0 | |
-| Setup and hold slack at 100 MHz, 5% derate (routed) | at least 0 ns | 4.64 and 0.38 ns slow, 4.85 and 0.13 ns fast | |
+| Setup and hold slack at 100 MHz, 5% derate (routed) | at least 0 ns | 0.83 and 0.38 ns slow, 1.40 and 0.13 ns fast | fresh-clone CI run of 38643f9 |
 | Detailed router violations (routed) | 0 | 0 | |
 | NF at 8.2 GHz (stretch) | at most 3.5 dB | 1.39 dB | tt only |
 

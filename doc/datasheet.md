@@ -47,7 +47,7 @@ After a change of `band`, the search starts again from step 2: busy rises, the b
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/uwb_lna.toml` on 2026-12-23 (15:52 to 16:19 UTC), which ended in SIGNOFF PASS (1295 s for the spec group on 8 cores). It ran on the design of commit a2facfc, which the later commits up to c77140c leave unchanged apart from documents and one comment in the logic testbench. The fresh-clone run of `.ci/run` on commit d51b57d (1250 s on 8 cores, every configuration SIGNOFF PASS) printed the same value for every row. The Source column says what was simulated:
+Every figure below comes from one `signoff run signoff/uwb_lna.toml` on 2026-12-23 (15:52 to 16:19 UTC), which ended in SIGNOFF PASS (1295 s for the spec group on 8 cores). It ran on the design of commit a2facfc, which the later commits up to c77140c leave unchanged apart from documents and one comment in the logic testbench. The fresh-clone run of `.ci/run` on commit d51b57d (1250 s on 8 cores, every configuration SIGNOFF PASS) printed the same value for every row. The two slack rows come from the later fresh-clone run on commit 38643f9 (1488 s, every configuration SIGNOFF PASS), after the flow's constraint on cmp was raised to the comparator's slowest decision of 7.7 ns; every other row printed the same value there. The Source column says what was simulated:
 
 - *Extracted core*: the whole signal path on transistors, with lna_cascode and lna_capbank simulated from their extracted layouts and lna_buffer, lna_bias and cal_detector as schematics with estimated wire loads. signoff labels these rows "met on the schematic", because three of the blocks in the bench are not drawn.
 - *Schematic*: a block bench whose blocks are all schematics.
@@ -91,8 +91,8 @@ The corners are tt (1.5 V, 1.2 V, 27 C), ss_hot and ss_cold (1.425 V, 1.08 V, 12
 | Model error against transistor S21 | 4.4 GHz, largest over the eight codes | 0.038 dB | 0.064 dB | ff_cold | at most 1 dB | model against extracted core |
 | Failed checks of the logic testbench | 13 cases at each corner's model parameters | 0 | | | 0 | RTL |
 | Outputs unknown after reset | Icarus | 0 | | | 0 | RTL |
-| Setup and hold slack, slow corner | 100 MHz, 5% derate | 4.64 ns and 0.38 ns | | | at least 0 | routed |
-| Setup and hold slack, fast corner | 100 MHz, 5% derate | 4.85 ns and 0.13 ns | | | at least 0 | routed |
+| Setup and hold slack, slow corner | 100 MHz, 5% derate | 0.83 ns and 0.38 ns | | | at least 0 | routed (CI run of 38643f9) |
+| Setup and hold slack, fast corner | 100 MHz, 5% derate | 1.40 ns and 0.13 ns | | | at least 0 | routed (CI run of 38643f9) |
 | Detailed router violations | | 0 | | | 0 | routed |
 
 ### Calibration blocks
