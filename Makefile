@@ -8,7 +8,7 @@ CORNER ?= tt
 .PHONY: all venv test signoff layout plots crossings model-params records-gain records-calibration flow datasheet-plots clean sim-%
 
 KLAYOUT ?= klayout
-LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/lna_*.py))
+LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out layout/draw.py,$(wildcard layout/*.py)))
 
 all: build/peak_search.vvp layout
 
@@ -20,7 +20,7 @@ build/peak_search.vvp: rtl/peak_search.sv
 # Draw each block from its KLayout script
 layout: $(LAYOUTS)
 
-build/gds/%.gds: layout/%.py
+build/gds/%.gds: layout/%.py layout/draw.py
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $< -rd output=$@
 
