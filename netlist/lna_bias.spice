@@ -5,15 +5,23 @@
 * Q1 and every sink run at the same 100 uA per Nx, so vb_sink serves them all.
 xqref iref vb_sink gnd gnd npn13G2 Nx=1
 
-* Beta helper
-* An NMOS follower keeps the iref pin near VBE + VGS, below vcc where an npn
-* helper would saturate. The loop looks into the pin as a resistor in series
-* with about 8 uH, set by the follower's gm against vb_sink's capacitance, and
-* rang with a few pF at the pin. The wide follower with 150 uA of pull-down
-* lowers that inductance, and the snubber damps what is left for any source
-* capacitance up to 10 pF.
-xmh vcc iref vb_sink gnd sg13_lv_nmos w=40u l=0.5u ng=8
-xrpd vb_sink gnd gnd rppd w=1u l=20u
+* Beta helper, level-shifted
+* The NMOS follower drives every base from vcc. A PMOS follower between the
+* pin and its gate takes back most of the follower's VGS, so the pin sits
+* near VBE + 0.1 V (0.97 V at ss_cold) and a PMOS mirror on vcc can feed it
+* with 0.4 V to spare. The shift node only needs the PMOS's few uA, so a
+* 54 kohm rhigh to vcc feeds it; it keeps 72 mV at ss_cold, and below that
+* the PMOS carries less and the pin rises without losing the loop.
+xmps dshift iref gnd dshift sg13_lv_pmos w=40u l=0.3u ng=8
+xrshift vcc dshift gnd rhigh w=0.5u l=20u
+* The wide, short follower with 100 uA of pull-down keeps its own VGS low for
+* the shift node's headroom, and fast enough against vb_sink's 5.4 pF that
+* the loop overshoots 8% at worst with 10 pF on the pin.
+xmh vcc dshift vb_sink gnd sg13_lv_nmos w=80u l=0.3u ng=16
+xrpd vb_sink gnd gnd rppd w=1u l=30u
+
+* Pin snubber
+* Damps the loop for any source capacitance up to 10 pF.
 xrsnub iref snub gnd rppd w=1u l=3.8u
 xcsnub snub gnd cap_cmim w=81.6u l=81.6u
 * 5.4 pF on vb_sink keeps the reference noise off the buffer sink at RF

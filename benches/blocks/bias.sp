@@ -5,10 +5,16 @@ Bias generator bench: start-up from ramped supplies, levels and headroom
 .include ../../netlist/lna_bias.spice
 .include ../../netlist/cal_detector.spice
 
-* Supplies and reference, ramped from zero
+* Supplies, ramped from zero
 vbias vcc_bias 0 pwl(0 0 200n {vdd})
 vload vcc 0 pwl(0 0 200n {vdd})
-iref 0 iref pwl(0 0 50n 0 250n 100u)
+
+* Reference from a PMOS mirror on vcc, as a receiver feeds it
+* The ideal 100 uA into the diode side stands for the system's reference.
+iref_system ref_gate 0 pwl(0 0 50n 0 250n 100u)
+xmref ref_gate ref_gate vcc_bias vcc_bias sg13_lv_pmos w=48u l=1u ng=8
+xmout ref_out ref_gate vcc_bias vcc_bias sg13_lv_pmos w=48u l=1u ng=8
+vpin ref_out iref dc 0
 
 xbias iref vb_in vcas vb_sink vb_det vcc_bias 0 lna_bias
 
@@ -28,7 +34,7 @@ rload rf_out 0 50
 vdet vcc vcc_det dc 0
 xdet tank env vb_sink vb_det vcc_det 0 cal_detector
 
-.save v(vb_sink) v(vb_in) v(vcas) v(vb_det) v(iref) v(xcas.mid) v(emit) v(xbuf.e)
+.save v(vb_sink) v(vb_in) v(vcas) v(vb_det) v(iref) v(xbias.dshift) v(vcc_bias) v(ref_gate) i(vpin) v(xcas.mid) v(emit) v(xbuf.e)
 .save i(vtank) i(vbuf) i(vdet) i(vbias)
 
 .control
@@ -46,6 +52,13 @@ meas tran vb_in_v find v(vb_in) at=1u
 meas tran vcas_v find v(vcas) at=1u
 meas tran vb_det_over find det_over at=1u
 meas tran iref_pin find v(iref) at=1u
+meas tran supply_v find v(vcc_bias) at=1u
+meas tran shift_v find v(xbias.dshift) at=1u
+let iref_headroom_v = supply_v - iref_pin
+meas tran pin_current find i(vpin) at=1u
+let iref_ua = 1e6*pin_current
+let shift_headroom_mv = 1e3*(supply_v - shift_v)
+print iref_headroom_v shift_headroom_mv iref_ua
 meas tran q1_vce find q1_vce_t at=1u
 meas tran sink_vce find v(xbuf.e) at=1u
 meas tran cascode_ma find cascode_t at=1u
