@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 CORNER ?= tt
 
-.PHONY: all venv test signoff layout plots crossings model-params records-gain records-calibration flow datasheet-plots clean sim-%
+.PHONY: all venv test signoff layout plots crossings model-params records-gain records-calibration flow datasheet-plots clean sim-% records-tight records-low-range
 
 KLAYOUT ?= klayout
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out layout/draw.py,$(wildcard layout/*.py)))
@@ -63,6 +63,7 @@ sim-%: all venv
 
 # Run every block bench at the crossings of the ranges, outside CI
 CROSSINGS := slow_cold,fast_hot_low,slow_passives_best,fast_passives_worst
+comma := ,
 CROSSING_BENCHES := blk_cascode blk_bias blk_bias_step blk_buffer blk_capbank blk_detector blk_sample_hold blk_comparator blk_cosim
 crossings: all venv
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim crossings/uwb_lna_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings > build/crossings.log 2>&1; \
@@ -109,3 +110,33 @@ records-calibration:
 	done
 	grep -h '^|' $(foreach corner,tt ss_hot ss_cold ff_hot ff_cold,build/records/calibration_$(corner).log) > build/records/calibration.md
 	cat build/records/calibration.md
+
+# Rerun one calibration a band at reltol 1e-4, outside CI, beside the CI run's
+# figures (SIGNOFF_RUN, a whole signoff run of uwb_lna)
+SIGNOFF_RUN ?= build/signoff/uwb_lna/spec
+TIGHT_RUN := build/records/tight/spec
+records-tight: all venv
+	mkdir -p build/records
+	for case in "calibrate_high_tight ss_hot" "calibrate_low_tight ff_cold"; do \
+	  set -- $$case; \
+	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim records/uwb_lna_records.toml $$1 --corner $$2 --samples 0 \
+	    --out build/records/tight > build/records/$$1.log 2>&1 & \
+	done; wait
+	$(PYTHON) benches/tight_record.py --out build/records/tight.md \
+	  --run "High band, ss_hot" $(SIGNOFF_RUN)/calibrate_high/ss_hot $(TIGHT_RUN)/calibrate_high_tight/ss_hot \
+	  --run "Low band, ff_cold" $(SIGNOFF_RUN)/calibrate_low/ff_cold $(TIGHT_RUN)/calibrate_low_tight/ff_cold
+	cat build/records/tight.md
+
+# Find the low band's best code at 4.4 GHz from the model at every locked
+# corner and crossing, outside CI
+LOW_RANGE_RUN := build/records/low_range/spec/model
+records-low-range: all venv
+	mkdir -p build/records/low_range/params
+	for corner in $(subst $(comma), ,$(CROSSINGS)); do \
+	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim crossings/uwb_lna_crossings.toml model --corner $$corner --samples 0 \
+	    --out build/records/low_range || exit 1; \
+	  cp $(LOW_RANGE_RUN)/$$corner/uwb_lna_params.svh build/records/low_range/params/$$corner.svh || exit 1; \
+	done
+	$(PYTHON) benches/low_range.py --out build/records/low_range.md \
+	  $(foreach corner,$(MODEL_CORNERS),$(LNA_PARAMS_DIR)/$(corner).svh) build/records/low_range/params/*.svh
+	cat build/records/low_range.md

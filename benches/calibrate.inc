@@ -1,5 +1,5 @@
 * Whole-circuit calibration run, shared by both bands
-* The deck that includes this sets tone_freq, band_level and max_step.
+* The deck that includes this sets tone_freq, band_level, max_step and cal_reltol.
 
 * Device under test
 xdut rf_in rf_out iref band clk rst_n tone_ready busy vcc vdd_logic 0 swallow_tune
@@ -29,9 +29,10 @@ rready ready_source tone_ready 1k
 .control
 save v(rf_out) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(busy) v(xdut.env) v(xdut.held) v(xdut.compare) i(vvcc) i(vvdd)
 * Relax the tolerances for this long run to hold it under 4 CPU minutes.
+* The deck's cal_reltol is 2e-3; the tight record reruns it at 1e-4.
 * Trapezoidal steps keep the tone's amplitude, and max_step holds the
 * frequency warping of the method under 1% at the tone.
-option reltol=2e-3 abstol=1e-10 vntol=1e-5 method=trap
+option reltol=$cal_reltol abstol=1e-10 vntol=1e-5 method=trap
 tran 2p 490n 0 $max_step
 
 * CPU time of the run, which the plan caps at 4 minutes

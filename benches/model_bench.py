@@ -166,13 +166,14 @@ module {module};
   logic band;
   logic [2:0] code;
   real freq_ghz, gain_db;
+  real error_band = 0.0, error_bit0 = 0.0, error_bit1 = 0.0, error_bit2 = 0.0;
 
   uwb_lna_model #(
 `include "{parameter_file}"
   ) dut (
       .band(band), .code(code), .freq_ghz(freq_ghz),
-      .c_error_band(0.0), .c_error_bit0(0.0), .c_error_bit1(0.0), .c_error_bit2(0.0),
-      .gain_db(gain_db));
+      .c_error_band(error_band), .c_error_bit0(error_bit0), .c_error_bit1(error_bit1),
+      .c_error_bit2(error_bit2), .gain_db(gain_db));
 
   initial begin
 {body}

@@ -1,0 +1,20 @@
+Calibration, high band, at tight tolerances
+.include ../../netlist/coil.spice
+.include ../../netlist/lna_cascode.spice
+.include ../../netlist/lna_capbank.spice
+.include ../../netlist/lna_buffer.spice
+.include ../../netlist/lna_bias.spice
+.include ../../netlist/cal_detector.spice
+.include ../../netlist/cal_sample_hold.spice
+.include ../../netlist/cal_comparator.spice
+.include ../../netlist/peak_search_io.spice
+.include ../../netlist/uwb_lna.spice
+.include ../../netlist/swallow_tune.spice
+
+.param tone_freq=8.2g band_level=1
+.control
+set max_step = 6p
+set cal_reltol = 1e-4
+.endc
+.include ../calibrate.inc
+.end
