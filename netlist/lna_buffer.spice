@@ -4,8 +4,10 @@
 * Base stopper, about 9 ohm
 * Keeps the follower's output resistance positive where the tank looks
 * inductive. Its noise reaches rf_out almost unscaled, which sets the NF at
-* the band edges, so it is kept this small.
-xrs in b gnd rppd w=20u l=0.4u
+* the band edges, so it is kept this small. The kit's rppd is at least
+* 0.5 um long, and 23 um of width gives 8.7 ohm at tt (8.1 to 9.3 ohm over
+* the corners).
+xrs in b gnd rppd w=23u l=0.5u
 
 * Follower, two Nx=10 at 5 mA
 * rb + re near 7 ohm gives a gain of 0.85 into 50 ohm.
