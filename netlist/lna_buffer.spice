@@ -24,8 +24,4 @@ xqs5 e vb_sink gnd gnd npn13G2 Nx=10
 * Output coupling, 7.4 pF
 * Under 7 ohm at 3.25 GHz, and it keeps |S22| at 0.1 GHz low enough for mu
 xcout e out cap_cmim w=70u l=70u
-
-* Estimated wire loads
-cw1 b gnd 3f
-cw2 e gnd 10f
 .ends lna_buffer
