@@ -28,6 +28,7 @@ rready ready_source tone_ready 1k
 
 .control
 save v(rf_out) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(busy) v(xdut.env) v(xdut.held) v(xdut.compare) i(vvcc) i(vvdd)
+save v(vcc) v(iref) v(xdut.vb_det) v(xdut.vb_sink) v(xdut.xlna.xbias.pg) v(xdut.xlna.xbias.dshift) v(xdut.xlna.xbank.gf00) v(xdut.xlna.xbank.df00)
 * Relax the tolerances for this long run to hold it under 4 CPU minutes.
 * The deck's cal_reltol is 2e-3; the tight record reruns it at 1e-4.
 * Trapezoidal steps keep the tone's amplitude, and max_step holds the
@@ -51,4 +52,35 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 wrdata calibrate.txt rf_out code2 code1 code0 busy env held compare i_vcc i_vdd_logic
+
+* Peak voltages on the sg13_lv devices that reach vcc or the tank swing,
+* printed as the two-tone bench prints them
+let pg = v(xdut.xlna.xbias.pg)
+let shift = v(xdut.xlna.xbias.dshift)
+let stress = vector(12)
+let stress[0] = vecmax(abs(pg - v(vcc)))
+let stress[1] = vecmax(abs(pg - v(xdut.vb_det)))
+let stress[2] = vecmax(abs(v(xdut.vb_det) - v(vcc)))
+let stress[3] = vecmax(abs(v(iref) - shift))
+let stress[4] = vecmax(abs(v(iref)))
+let stress[5] = vecmax(abs(shift))
+let stress[6] = vecmax(abs(shift - v(xdut.vb_sink)))
+let stress[7] = vecmax(abs(shift - v(vcc)))
+let stress[8] = vecmax(abs(v(vcc) - v(xdut.vb_sink)))
+let stress[9] = vecmax(abs(v(xdut.xlna.xbank.gf00)))
+let stress[10] = vecmax(abs(v(xdut.xlna.xbank.gf00) - v(xdut.xlna.xbank.df00)))
+let stress[11] = vecmax(abs(v(xdut.xlna.xbank.df00)))
+set devices = ( bias_mirror bias_helper_pmos bias_helper_nmos bank_bit0 )
+let index = 0
+foreach device $devices
+  let vgs = stress[index]
+  let vgd = stress[index + 1]
+  let vds = stress[index + 2]
+  echo "{$device}_vgs_v = $&vgs"
+  echo "{$device}_vgd_v = $&vgd"
+  echo "{$device}_vds_v = $&vds"
+  let index = index + 3
+end
+let lv_peak_v = vecmax(stress)
+echo "lv_peak_v = $&lv_peak_v"
 .endc

@@ -34,6 +34,12 @@ end
 setplot const
 let best_db = vecmax(tone_db)
 
+* Peak voltages on the sg13_lv devices that reach vcc or the tank swing,
+* over every code run: the bias mirror and beta helper, and the bit 0
+* switch, the one unit switch whose nets keep their names when extracted
+setplot const
+let stress = vector(12)*0
+
 * Run both tones on every code within 1 dB of the best
 * 5 ns lets the match and the tank settle, and the 20 ns after it hold
 * one whole period of 50 MHz, which every tone and product divides.
@@ -46,9 +52,42 @@ foreach c 0 1 2 3 4 5 6 7
     tran 1p 25n 0 2p
     let rf_out = v(rf_out)
     wrdata twotone_c{$c}.txt rf_out
+
+    let pg = v(xdut.xbias.pg)
+    let shift = v(xdut.xbias.dshift)
+    let run = vector(12)
+    let run[0] = vecmax(abs(pg - v(vcc)))
+    let run[1] = vecmax(abs(pg - v(vb_det)))
+    let run[2] = vecmax(abs(v(vb_det) - v(vcc)))
+    let run[3] = vecmax(abs(v(iref) - shift))
+    let run[4] = vecmax(abs(v(iref)))
+    let run[5] = vecmax(abs(shift))
+    let run[6] = vecmax(abs(shift - v(vb_sink)))
+    let run[7] = vecmax(abs(shift - v(vcc)))
+    let run[8] = vecmax(abs(v(vcc) - v(vb_sink)))
+    let run[9] = vecmax(abs(v(xdut.xbank.gf00)))
+    let run[10] = vecmax(abs(v(xdut.xbank.gf00) - v(xdut.xbank.df00)))
+    let run[11] = vecmax(abs(v(xdut.xbank.df00)))
+    let const.stress = (const.stress + run + abs(const.stress - run))/2
     alterparam tone_ac=1
     alterparam tone_amplitude=0
   end
 end
+
+* Print the peaks by device: gate-source, gate-drain, drain-source
+setplot const
+set devices = ( bias_mirror bias_helper_pmos bias_helper_nmos bank_bit0 )
+let index = 0
+foreach device $devices
+  let vgs = stress[index]
+  let vgd = stress[index + 1]
+  let vds = stress[index + 2]
+  echo "{$device}_vgs_v = $&vgs"
+  echo "{$device}_vgd_v = $&vgd"
+  echo "{$device}_vds_v = $&vds"
+  let index = index + 3
+end
+let lv_peak_v = vecmax(stress)
+echo "lv_peak_v = $&lv_peak_v"
 .endc
 .end

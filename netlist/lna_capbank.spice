@@ -62,7 +62,7 @@ xrgf23 gf23 gate_b2 gnd rhigh w=0.5u l=13u
 xrdf23 df23 drain_b2 gnd rhigh w=0.5u l=13u
 
 * Band branch units
-* Eight 12.9 um MIMs (252 fF) on the unit switch give 1.86 pF net, Q of 8.9 at 4.4 GHz.
+* Eight 12.5 um MIMs (236 fF) on the unit switch give 1.69 pF net at tt, Q of 9.1 at 4.4 GHz.
 * Splitting the branch keeps each gate RC near 4 ns and each drain RC near 16 ns.
 xcb0 tank db0 cap_cmim w=12.5u l=12.5u
 xmb0 db0 gb0 gnd gnd sg13_lv_nmos w=40u l=0.13u ng=8

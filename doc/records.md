@@ -62,15 +62,5 @@ You can repeat the record with `make records-calibration`, which runs 1000 draws
 | ff_hot | low | 1000 | 0.0% | 0.08 dB | 0 | 0 | 0 | 0 | 0 | 961 | 39 | 0 |
 | ff_cold | high | 1000 | 0.0% | 0.00 dB | 0 | 0 | 0 | 1000 | 0 | 0 | 0 | 0 |
 | ff_cold | low | 1000 | 0.0% | 0.10 dB | 0 | 0 | 0 | 0 | 0 | 703 | 297 | 0 |
-| tt | high | 1000 | 0.0% | 0.00 dB | 0 | 0 | 1000 | 0 | 0 | 0 | 0 | 0 |
-| tt | low | 1000 | 0.0% | 0.00 dB | 0 | 0 | 0 | 0 | 1000 | 0 | 0 | 0 |
-| ss_hot | high | 1000 | 0.0% | 0.00 dB | 0 | 0 | 1000 | 0 | 0 | 0 | 0 | 0 |
-| ss_hot | low | 1000 | 0.0% | 0.13 dB | 981 | 19 | 0 | 0 | 0 | 0 | 0 | 0 |
-| ss_cold | high | 1000 | 0.0% | 0.00 dB | 0 | 0 | 1000 | 0 | 0 | 0 | 0 | 0 |
-| ss_cold | low | 1000 | 0.0% | 0.16 dB | 240 | 759 | 1 | 0 | 0 | 0 | 0 | 0 |
-| ff_hot | high | 1000 | 0.0% | 0.00 dB | 0 | 0 | 0 | 1000 | 0 | 0 | 0 | 0 |
-| ff_hot | low | 1000 | 0.0% | 0.08 dB | 0 | 0 | 0 | 0 | 0 | 961 | 39 | 0 |
-| ff_cold | high | 1000 | 0.0% | 0.00 dB | 0 | 0 | 0 | 1000 | 0 | 0 | 0 | 0 |
-| ff_cold | low | 1000 | 0.0% | 0.10 dB | 0 | 0 | 0 | 0 | 0 | 703 | 297 | 0 |
 
 No draw lost more than 1 dB, and no search failed to end. In the high band every draw kept the model's best code (2 at tt and the slow corners, 3 at the fast corners). In the low band the two or three best codes lie within about 0.2 dB of each other, and the comparator offset and the MIM draws decide between them: at ss_cold 759 draws kept code 1 and 240 kept code 0, and the worst loss was 0.16 dB (ss_cold). The record uses the detector law fitted at tt in the high band at every corner, which is steeper near the peak than the transistor run (doc/logic_bench.md), so it can read a close step as a win more readily than the circuit.
