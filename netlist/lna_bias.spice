@@ -21,9 +21,11 @@ xmh vcc dshift vb_sink gnd sg13_lv_nmos w=80u l=0.3u ng=16
 xrpd vb_sink gnd gnd rppd w=1u l=30u
 
 * Pin snubber
-* Damps the loop for any source capacitance up to 10 pF.
+* Damps the loop for any source capacitance up to 10 pF. The 10 pF is two
+* MIM halves, because the kit allows at most 5625 um2 in one MIM (MIM.g).
 xrsnub iref snub gnd rppd w=1u l=3.8u
-xcsnub snub gnd cap_cmim w=81.6u l=81.6u
+xcsnuba snub gnd cap_cmim w=81.6u l=40.8u
+xcsnubb snub gnd cap_cmim w=81.6u l=40.8u
 * 5.4 pF on vb_sink keeps the reference noise off the buffer sink at RF
 xcsink vb_sink gnd cap_cmim w=60u l=60u
 
@@ -40,15 +42,11 @@ xrc vcc vcas gnd rppd w=2u l=7u
 * Detector base, one VBE plus 0.3 V
 * A PMOS mirror feeds 120 uA from an Nx=1 sink. The detector's rectifier
 * divider takes about 27 uA of it, and the rest runs into 3 kohm over an Nx=1
-* diode.
+* diode. The two PMOS share one row of 2 um fingers, with their drains
+* interleaved, so the ratio is 10 fingers to 12.
 xqds pg vb_sink gnd gnd npn13G2 Nx=1
-xmp1 pg pg vcc vcc sg13_lv_pmos w=20u l=2u ng=4
-xmp2 vb_det pg vcc vcc sg13_lv_pmos w=24u l=2u ng=4
+xmp1 pg pg vcc vcc sg13_lv_pmos w=20u l=2u ng=10
+xmp2 vb_det pg vcc vcc sg13_lv_pmos w=24u l=2u ng=12
 xrd vb_det y gnd rppd w=1u l=11.7u
 xqd y y gnd gnd npn13G2 Nx=1
-
-* Estimated wire loads
-cw1 vb_sink gnd 10f
-cw2 vb_det gnd 5f
-cw3 vcas gnd 5f
 .ends lna_bias

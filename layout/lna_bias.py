@@ -1,0 +1,230 @@
+# LNA bias generator layout
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(__file__))
+from draw import Drawing
+
+d = Drawing("lna_bias")
+
+# Metal2 tracks between the npn row and the mirror, one net each
+TRACK = {"iref": (4.4, 5.0), "vcas": (5.5, 6.1), "pg": (6.6, 7.2), "vb_det": (7.7, 8.3)}
+BASE_BUS = (-4.6, -4.0)
+GND_BUS = (-7.9, -5.2)
+VCC_BUS = (12.66, 14.1)
+LEFT, RIGHT = -29.0, 51.0
+TOP = 18.0
+
+
+def track_via(net, x1, x2):
+    y1, y2 = TRACK[net]
+    d.vias("Via1", x1, y1, x2, y2)
+
+
+# Place the npn row: reference and mirror partners between dummies
+# Every device is an Nx=1 with the collector bar above the emitter strap.
+PITCH = 7.6
+ROW = [None, "vcas", "iref", "pg", "y", None]
+row_x = [PITCH * k for k in range(len(ROW))]
+for x in row_x:
+    d.place("npn13G2", {"Nx": 1}, x, 0)
+
+# Drop every emitter strap into the ground bus
+for x in row_x:
+    d.rect("Metal2", x - 0.925, GND_BUS[1], x + 0.925, -0.785)
+
+# Short each dummy's collector, base and emitter
+for x in (row_x[0], row_x[-1]):
+    d.rect("Metal1", x - 0.35, -1.26, x + 0.35, 1.25)
+
+# Run the mirror bases down on both sides into the vb_sink bus
+for x, net in zip(row_x, ROW):
+    if net in ("vcas", "iref", "pg"):
+        d.rect("Metal1", x - 0.975, BASE_BUS[1], x - 0.6, -1.02)
+        d.rect("Metal1", x + 0.6, BASE_BUS[1], x + 0.975, -1.02)
+
+# Raise the collectors to their tracks
+for x, net in zip(row_x, ROW):
+    if net in ("vcas", "iref", "pg"):
+        d.rect("Metal1", x - 0.3, 1.01, x + 0.3, TRACK[net][1])
+        track_via(net, x - 0.3, x + 0.3)
+
+# Tie the diode's collector to its base, and take y to the right
+diode_x = row_x[4]
+d.rect("Metal1", diode_x + 0.6, -4.41, diode_x + 0.975, 1.25)
+
+# Place the PMOS mirror above the row
+# 22 fingers of 2 um share one diffusion. The drains alternate between
+# vb_det (xmp2, six drains) and pg (xmp1, five), two fingers to a drain,
+# so both devices are centred on the row.
+MIRROR_X, MIRROR_Y = -7.33, 9.6
+MIRROR_PITCH = 2.38
+d.place("pmos", {"w": "44u", "l": "2u", "ng": 22}, MIRROR_X, MIRROR_Y)
+for k in range(23):
+    sx = MIRROR_X + 0.07 + k * MIRROR_PITCH
+    if k % 2 == 0:
+        d.rect("Metal1", sx, MIRROR_Y + 2.0, sx + 0.16, VCC_BUS[0] + 0.04)
+    else:
+        net = "vb_det" if (k // 2) % 2 == 0 else "pg"
+        d.rect("Metal1", sx - 0.1, TRACK[net][0], sx + 0.26, MIRROR_Y + 0.1)
+        track_via(net, sx - 0.1, sx + 0.26)
+
+# Join the mirror gates and contact them at the left end
+d.rect("GatPoly", MIRROR_X - 0.62, MIRROR_Y - 0.55, MIRROR_X + 52.32, MIRROR_Y - 0.15)
+d.rect("Cont", MIRROR_X - 0.54, MIRROR_Y - 0.43, MIRROR_X - 0.38, MIRROR_Y - 0.27)
+d.rect("Metal1", MIRROR_X - 0.59, TRACK["pg"][0], MIRROR_X - 0.27, MIRROR_Y - 0.22)
+track_via("pg", MIRROR_X - 0.59, MIRROR_X - 0.27)
+
+# Tie the mirror's n-well to vcc
+d.place("ntap1", {"w": "52.66u", "l": "1u"}, MIRROR_X, 12.5)
+d.rect("NWell", MIRROR_X - 0.31, MIRROR_Y - 0.31, MIRROR_X + 52.97, 13.74)
+
+# Draw the vcc bus over the tap
+d.rect("Metal2", -12.7, VCC_BUS[0], MIRROR_X + 52.66, VCC_BUS[1])
+d.vias("Via1", MIRROR_X + 0.08, 12.66, MIRROR_X + 52.58, 13.34)
+
+# Draw the tracks
+d.rect("Metal2", -31.5, TRACK["iref"][0], row_x[2] + 0.3, TRACK["iref"][1])
+d.rect("Metal2", -12.7, TRACK["vcas"][0], row_x[1] + 0.3, TRACK["vcas"][1])
+d.rect("Metal2", MIRROR_X - 0.59, TRACK["pg"][0], 38.6, TRACK["pg"][1])
+d.rect("Metal2", MIRROR_X + 2.28, TRACK["vb_det"][0], 48.0, TRACK["vb_det"][1])
+
+# Place the detector resistor right of the row, vb_det on top
+RD_X, RD_Y = 47.0, -3.98
+d.place("rppd", {"w": "1u", "l": "11.7u"}, RD_X, RD_Y)
+d.rect("Metal1", RD_X + 0.02, RD_Y + 11.83, RD_X + 0.98, TRACK["vb_det"][1])
+d.vias("Via1", RD_X + 0.02, RD_Y + 11.83, RD_X + 0.98, TRACK["vb_det"][1])
+d.rect("Metal1", diode_x + 0.6, -4.41, RD_X + 0.98, -4.11)
+
+# Place the NMOS follower left of the row
+# Sources run down into the vb_sink bus, drains up to a bar that rises to vcc.
+MH_X, MH_Y = -21.5, -2.0
+d.place("nmos", {"w": "80u", "l": "0.3u", "ng": 16}, MH_X, MH_Y)
+for k in range(17):
+    sx = MH_X + 0.07 + k * 0.68
+    if k % 2 == 0:
+        d.rect("Metal1", sx, BASE_BUS[1] - 0.1, sx + 0.16, MH_Y + 0.1)
+    else:
+        d.rect("Metal1", sx, MH_Y + 4.9, sx + 0.16, 3.8)
+d.rect("Metal1", MH_X + 0.75, 3.4, -8.6, 3.8)
+d.stack("Metal1", "Metal3", -9.6, 3.4, -8.6, 3.8)
+d.rect("Metal3", -9.6, 3.4, -8.6, VCC_BUS[1])
+d.vias("Via2", -9.6, VCC_BUS[0], -8.6, VCC_BUS[1])
+
+# Join the follower's gates and contact them at the left end
+DSHIFT_X = (-24.1, -23.7)
+d.rect("GatPoly", MH_X - 0.6, MH_Y - 0.5, MH_X + 10.84, MH_Y - 0.15)
+d.rect("Cont", MH_X - 0.52, MH_Y - 0.405, MH_X - 0.36, MH_Y - 0.245)
+d.rect("Metal1", DSHIFT_X[0], MH_Y - 0.455, MH_X - 0.31, MH_Y - 0.195)
+
+# Draw the vb_sink bus under the row and the follower
+d.rect("Metal1", MH_X, BASE_BUS[0], row_x[3] + 0.975, BASE_BUS[1])
+
+# Place the PMOS level shifter above the follower, in its own n-well on dshift
+MPS_X, MPS_Y = -20.3, 8.0
+d.place("pmos", {"w": "40u", "l": "0.3u", "ng": 8}, MPS_X, MPS_Y)
+for k in range(9):
+    sx = MPS_X + 0.07 + k * 0.68
+    if k % 2 == 0:
+        d.rect("Metal1", sx, 6.6, sx + 0.16, MPS_Y + 0.1)
+    else:
+        d.rect("Metal1", sx, MPS_Y + 4.9, sx + 0.16, 13.8)
+d.rect("Metal1", DSHIFT_X[0], 6.6, MPS_X + 5.67, 7.0)
+d.rect("Metal1", MPS_X + 0.75, 13.4, MPS_X + 4.99, 13.8)
+d.rect("Metal2", LEFT, 13.4, MPS_X + 4.99, 14.0)
+d.vias("Via1", MPS_X + 0.75, 13.4, MPS_X + 4.99, 13.8)
+d.vias("Via1", LEFT, 13.4, LEFT + 1.0, 14.0)
+
+# Contact the shifter's gates at the right end and drop to iref
+d.rect("GatPoly", MPS_X + 0.34, MPS_Y - 0.5, MPS_X + 6.19, MPS_Y - 0.15)
+d.rect("Cont", MPS_X + 5.96, MPS_Y - 0.405, MPS_X + 6.12, MPS_Y - 0.245)
+d.rect("Metal1", MPS_X + 5.91, TRACK["iref"][0], MPS_X + 6.25, MPS_Y - 0.195)
+track_via("iref", MPS_X + 5.91, MPS_X + 6.25)
+
+# Tie the shifter's n-well to dshift
+# The well stays 6 um from the mirror's vcc well.
+d.place("ntap1", {"w": "1u", "l": "5u"}, -22.3, MPS_Y)
+d.rect("Metal1", -22.22, 6.6, -21.38, MPS_Y + 0.2)
+d.rect("NWell", -22.54, MPS_Y - 0.31, MPS_X + 6.05, MPS_Y + 5.31)
+
+# Run dshift up the left side, from the follower's gate to the rhigh feed
+d.rect("Metal1", DSHIFT_X[0], MH_Y - 0.455, DSHIFT_X[1], 16.08)
+
+# Place the rhigh feed of dshift, lying along the top
+RS_X, RS_Y = -3.69, 15.6
+d.place("rhigh", {"w": "0.5u", "l": "20u"}, RS_X, RS_Y, angle=90)
+d.rect("Metal1", RS_X + 0.15, 13.0, RS_X + 0.45, RS_Y + 0.48)
+
+# Place the cascode-base resistor between the shifter and the mirror
+RC_X, RC_Y = -12.7, 6.08
+d.place("rppd", {"w": "2u", "l": "7u"}, RC_X, RC_Y)
+d.rect("Metal1", RC_X + 0.02, TRACK["vcas"][0], RC_X + 1.98, RC_Y - 0.13)
+d.vias("Via1", RC_X + 0.02, TRACK["vcas"][0], RC_X + 1.98, RC_Y - 0.13)
+d.rect("Metal1", RC_X + 0.02, RC_Y + 7.13, RC_X + 1.98, VCC_BUS[1])
+d.vias("Via1", RC_X + 0.02, RC_Y + 7.3, RC_X + 1.98, VCC_BUS[1])
+
+# Draw the substrate ties: left side and bottom
+d.place("ptap1", {"w": "1u", "l": f"{TOP + 8.0}u"}, LEFT, -8.0)
+d.place("ptap1", {"w": f"{RIGHT - LEFT - 1.4}u", "l": "1u"}, LEFT + 1.4, -8.0)
+d.rect("Metal1", LEFT, -8.0, LEFT + 1.0, TOP)
+d.rect("Metal1", LEFT, -8.0, RIGHT, -7.0)
+d.rect("Metal2", LEFT, GND_BUS[0], RIGHT, GND_BUS[1])
+d.vias("Via1", LEFT, -7.9, RIGHT, -7.1)
+
+# Place the vb_sink pull-down and the Q1 base feed below the ground bus
+RPD_X, RPD_Y = 9.0, -10.5
+d.place("rppd", {"w": "1u", "l": "30u"}, RPD_X, RPD_Y, angle=90)
+d.rect("Metal1", RPD_X - 30.43, RPD_Y + 0.02, RPD_X - 30.13, -7.5)
+RIN_X, RIN_Y = 12.5, -11.58
+d.place("rppd", {"w": "8u", "l": "1.3u"}, RIN_X, RIN_Y)
+d.rect("Metal1", RPD_X + 0.13, RPD_Y + 0.02, 11.0, RPD_Y + 0.98)
+d.rect("Metal1", 11.0, RIN_Y + 1.43, RIN_X + 0.5, RIN_Y + 1.73)
+
+# Take vb_sink down on Metal3, across the ground bus, to the resistors and the MIM
+SINK_X = (10.0, 11.0)
+d.stack("Metal1", "Metal3", SINK_X[0], BASE_BUS[0], SINK_X[1], BASE_BUS[1])
+d.rect("Metal3", SINK_X[0], -15.5, SINK_X[1], BASE_BUS[1])
+d.stack("Metal1", "Metal3", RPD_X + 0.13, RPD_Y + 0.02, SINK_X[1], RPD_Y + 0.98)
+
+# Place the vb_sink MIM last, under the block, top plate on vb_sink
+CS_X, CS_Y = -10.0, -77.1
+d.place("cmim", {"w": "60u", "l": "60u"}, CS_X, CS_Y)
+d.stack("Metal3", "TopMetal1", 9.4, -15.5, 11.9, -13.0)
+d.rect("TopMetal1", 9.4, -18.5, 11.9, -13.0)
+
+# Take its bottom plate to the ground bus
+d.stack("Metal2", "Metal5", 30.0, GND_BUS[0], 33.0, GND_BUS[1])
+d.rect("Metal5", 30.0, CS_Y + 60.0, 33.0, GND_BUS[1])
+
+# Place the snubber resistor outside the tie, iref below and snub above
+RSN_X, RSN_Y = -31.5, 4.98
+d.place("rppd", {"w": "1u", "l": "3.8u"}, RSN_X, RSN_Y)
+d.rect("Metal1", RSN_X + 0.02, TRACK["iref"][0], RSN_X + 0.98, RSN_Y - 0.13)
+d.vias("Via1", RSN_X + 0.02, TRACK["iref"][0], RSN_X + 0.98, RSN_Y - 0.13)
+d.stack("Metal1", "TopMetal1", -32.9, RSN_Y + 4.12, -30.5, RSN_Y + 6.52)
+
+# Place the snubber MIM halves last, left of the block
+# Their top plates join on TopMetal1 and their bottom plates on Metal5.
+CN_X, CN_TOP, CN_BOTTOM = -115.7, -23.4, -66.8
+for y in (CN_TOP, CN_BOTTOM):
+    d.place("cmim", {"w": "81.6u", "l": "40.8u"}, CN_X, y)
+d.rect("TopMetal1", -80.0, CN_BOTTOM + 38.0, -76.0, CN_TOP + 2.0)
+d.rect("Metal5", -40.0, CN_BOTTOM + 40.0, -34.0, CN_TOP + 0.5)
+
+# Strap the upper half's top plate to snub
+d.rect("TopMetal1", -36.0, RSN_Y + 4.12, -30.5, RSN_Y + 6.52)
+
+# Take the bottom plates to the left tie
+d.stack("Metal1", "Metal5", LEFT, -6.9, LEFT + 1.0, -3.0)
+d.rect("Metal5", CN_X + 81.6, -7.5, LEFT + 1.0, -3.0)
+
+# Label the ports
+d.label("Metal2", "iref", -26.0, sum(TRACK["iref"]) / 2)
+d.label("Metal2", "vcas", 0.0, sum(TRACK["vcas"]) / 2)
+d.label("Metal2", "vb_det", 46.0, sum(TRACK["vb_det"]) / 2)
+d.label("Metal1", "vb_sink", 0.0, sum(BASE_BUS) / 2)
+d.label("Metal1", "vb_in", RIN_X + 4.0, RIN_Y - 0.28)
+d.label("Metal2", "vcc", 20.0, sum(VCC_BUS) / 2)
+d.label("Metal2", "gnd", 20.0, sum(GND_BUS) / 2)
+
+d.write(output)
