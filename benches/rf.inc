@@ -55,4 +55,7 @@ foreach c 0 1 2 3 4 5 6 7
     wrdata {$band_name}_c{$c}_noise.txt inoise_spectrum
   end
 end
+
+* CPU time of the run
+shell sh $ROOT/benches/cpu_time.sh
 .endc

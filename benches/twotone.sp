@@ -89,5 +89,8 @@ foreach device $devices
 end
 let lv_peak_v = vecmax(stress)
 echo "lv_peak_v = $&lv_peak_v"
+
+* CPU time of the run
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -128,5 +128,8 @@ print win_015 win_025 win_038 win_050 levels_without_win
 print threshold_015_mv threshold_025_mv threshold_038_mv threshold_050_mv
 print threshold_mv threshold_min_mv threshold_max_mv decision_ps
 print kick_inp_mv kick_inn_mv kick_residual_mv power_uw
+
+* CPU time of the run
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -122,5 +122,8 @@ foreach tone 8.2e9 4.4e9
   echo "icc_idle_ma{$suffix} = $&idle_ma"
   echo "icc_tone_ma{$suffix} = $&tone_ma"
 end
+
+* CPU time of the run
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end
