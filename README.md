@@ -59,7 +59,7 @@ Open items of the design stand in `signoff/pending`: the RF rows on undrawn bloc
 | vcc | supply | 1.5 V +-5% | RF supply |
 | vdd_logic | supply | 1.2 V +-10% | logic, switch gates, sample-and-hold, comparator |
 | gnd | supply | 0 V | the one ground, also the substrate |
-| iref | input | 100 uA into the pin, 1.23 V at tt (1.39 V at ss_cold), 10 pF snubber on the pin | bench reference current |
+| iref | input | 100 uA into the pin from a PMOS mirror on vcc, pin at 0.84 V at tt and 0.97 V at ss_cold (at least 0.25 V below vcc at every corner, row iref_headroom), 10 pF snubber on the pin | reference current |
 | band | input | vdd_logic CMOS, asynchronous | 0 selects the low band, 1 the high band |
 | clk | input | vdd_logic CMOS, 100 MHz | search clock |
 | rst_n | input | vdd_logic CMOS | asynchronous assert, synchronous release |
