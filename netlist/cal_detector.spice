@@ -44,12 +44,4 @@ xchold rect_emit gnd cap_cmim w=18u l=18u
 * 4.4 GHz, and the input switch and gate MIM filter it again.
 xrfilter rect_emit env gnd rppd w=2u l=2u
 xcfilter env gnd cap_cmim w=36.5u l=36.5u
-
-* Estimated wire loads
-cwire_in pre_in gnd 3f
-cwire_emit pre_emit gnd 5f
-cwire_out pre_out gnd 5f
-cwire_base rect_base gnd 3f
-cwire_rect rect_emit gnd 3f
-cwire_env env gnd 5f
 .ends cal_detector
