@@ -120,7 +120,7 @@ d.rect("Metal1", DSHIFT_X[0], MH_Y - 0.455, MH_X - 0.31, MH_Y - 0.195)
 # Draw the vb_sink bus under the row and the follower
 d.rect("Metal1", MH_X, BASE_BUS[0], row_x[3] + 0.975, BASE_BUS[1])
 
-# Place the PMOS level shifter above the follower, in its own n-well on dshift
+# Place the PMOS level shifter above the follower, in its own n-well on vcc
 MPS_X, MPS_Y = -20.3, 8.0
 d.place("pmos", {"w": "40u", "l": "0.3u", "ng": 8}, MPS_X, MPS_Y)
 for k in range(9):
@@ -141,11 +141,11 @@ d.rect("Cont", MPS_X + 5.96, MPS_Y - 0.405, MPS_X + 6.12, MPS_Y - 0.245)
 d.rect("Metal1", MPS_X + 5.91, TRACK["iref"][0], MPS_X + 6.25, MPS_Y - 0.195)
 track_via("iref", MPS_X + 5.91, MPS_X + 6.25)
 
-# Tie the shifter's n-well to dshift
-# The well stays 6 um from the mirror's vcc well.
+# Tie the shifter's n-well to vcc, over to the follower's drain column
 d.place("ntap1", {"w": "1u", "l": "5u"}, -22.3, MPS_Y)
-d.rect("Metal1", -22.22, 6.6, -21.38, MPS_Y + 0.2)
 d.rect("NWell", -22.54, MPS_Y - 0.31, MPS_X + 6.05, MPS_Y + 5.31)
+d.stack("Metal1", "Metal3", -22.22, 9.6, -21.38, 10.6)
+d.rect("Metal3", -22.22, 9.6, -8.6, 10.6)
 
 # Run dshift up the left side, from the follower's gate to the rhigh feed
 d.rect("Metal1", DSHIFT_X[0], MH_Y - 0.455, DSHIFT_X[1], 16.08)

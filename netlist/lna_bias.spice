@@ -7,12 +7,15 @@ xqref iref vb_sink gnd gnd npn13G2 Nx=1
 
 * Beta helper, level-shifted
 * The NMOS follower drives every base from vcc. A PMOS follower between the
-* pin and its gate takes back most of the follower's VGS, so the pin sits
-* near VBE + 0.1 V (0.97 V at ss_cold) and a PMOS mirror on vcc can feed it
-* with 0.4 V to spare. The shift node only needs the PMOS's few uA, so a
+* pin and its gate takes back the follower's VGS, so the pin sits within
+* 0.15 V of VBE (0.96 V at ss_cold) and a PMOS mirror on vcc can feed it
+* with 0.47 V to spare. The shift node only needs the PMOS's few uA, so a
 * 54 kohm rhigh to vcc feeds it; it keeps 72 mV at ss_cold, and below that
 * the PMOS carries less and the pin rises without losing the loop.
-xmps dshift iref gnd dshift sg13_lv_pmos w=40u l=0.3u ng=8
+* The PMOS well is on vcc: with it on dshift the whole IP's operating point
+* did not converge. Its body effect lets the pin fall 0.14 V under vb_sink at
+* ff_hot, where the reference's base-collector junction still carries nothing.
+xmps dshift iref gnd vcc sg13_lv_pmos w=40u l=0.3u ng=8
 xrshift vcc dshift gnd rhigh w=0.5u l=20u
 * The wide, short follower with 100 uA of pull-down keeps its own VGS low for
 * the shift node's headroom, and fast enough against vb_sink's 5.4 pF that
