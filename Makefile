@@ -29,6 +29,9 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 plots: layout
 	$(KLAYOUT_PYTHON) doc/plots/layout_png.py lna_cascode --width 600
 	$(KLAYOUT_PYTHON) doc/plots/layout_png.py lna_capbank --width 1400
+	$(KLAYOUT_PYTHON) doc/plots/layout_png.py lna_buffer --width 600
+	$(KLAYOUT_PYTHON) doc/plots/layout_png.py lna_bias --width 700
+	$(KLAYOUT_PYTHON) doc/plots/layout_png.py cal_detector --width 450
 
 # Draw the datasheet's curves from a whole signoff run of uwb_lna
 DATASHEET_RUN ?= build/signoff/uwb_lna/spec
@@ -131,12 +134,12 @@ records-tight: all venv
 # corner and crossing, outside CI
 LOW_RANGE_RUN := build/records/low_range/spec/model
 records-low-range: all venv
-	mkdir -p build/records/low_range/params
+	mkdir -p build/records/low_range_params
 	for corner in $(subst $(comma), ,$(CROSSINGS)); do \
 	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim crossings/uwb_lna_crossings.toml model --corner $$corner --samples 0 \
 	    --out build/records/low_range || exit 1; \
-	  cp $(LOW_RANGE_RUN)/$$corner/uwb_lna_params.svh build/records/low_range/params/$$corner.svh || exit 1; \
+	  cp $(LOW_RANGE_RUN)/$$corner/uwb_lna_params.svh build/records/low_range_params/$$corner.svh || exit 1; \
 	done
 	$(PYTHON) benches/low_range.py --out build/records/low_range.md \
-	  $(foreach corner,$(MODEL_CORNERS),$(LNA_PARAMS_DIR)/$(corner).svh) build/records/low_range/params/*.svh
+	  $(foreach corner,$(MODEL_CORNERS),$(LNA_PARAMS_DIR)/$(corner).svh) build/records/low_range_params/*.svh
 	cat build/records/low_range.md

@@ -9,6 +9,15 @@ vvcc vcc 0 {vdd}
 vvdd vdd_logic 0 {vdd_logic}
 iiref 0 iref 100u
 
+* Start Newton near the bias loop's solution
+* With the drawn blocks, mismatch sample 1 at tt found no operating point
+* from the default start, through gmin and source stepping alike.
+.nodeset v(iref)=0.8 v(xdut.vb_sink)=0.8 v(xdut.xlna.xbias.dshift)=1.2
+
+* Solve with KLU, 12% less CPU than the default solver at tt with the same
+* figures; this run has no .noise, which KLU breaks
+.options klu
+
 * Tone from 50 ohm, -30 dBm available
 * The tone starts after busy has risen and tone_ready follows 15 ns later,
 * so the search must hold code 4 until the tone is there.

@@ -17,6 +17,9 @@ vhigh pmid 0 dc 0 sin(0 {tone_amplitude} 8.25g)
 rsource p1 rf_in 50
 rload rf_out 0 50
 
+* Solve with KLU, which costs less CPU; this bench has no .noise, which KLU breaks
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames

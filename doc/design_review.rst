@@ -218,3 +218,53 @@ Findings of the model, the logic bench and the flow
      - moderate
      - The maximum input delay of cmp is 8 ns. Setup slack at the slow corner fell from 4.64 to 0.83 ns and stays positive. See ``doc/notes/peak_search-flow-cmp-delay.md``.
      - Rows ``flow_setup_slow`` and ``flow_setup_fast``.
+
+Review of the drawn core
+------------------------
+
+The drawn cascode and bank, the model, the logic and its flow were read as netlists, layouts, extracted netlists and records, and the fresh-clone CI run was repeated with an empty home directory. A second reading of the plan for the whole IP drawn and the dual mode followed. Findings 22 to 25 belong to parts not yet built, and stand open with the step that will build them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18. The iref pin sat at 1.39 V at ss_cold against vcc of 1.425 V, so a PMOS mirror on vcc, the usual reference source, had 35 mV to work in. The ideal source of the bench hid it.
+     - serious
+     - A PMOS follower between the pin and the beta helper's gate takes back the helper's VGS, so the pin sits within 0.15 V of VBE, 0.96 V at ss_cold. blk_bias feeds iref from a PMOS mirror of the kit. See ``doc/notes/lna_bias-iref-headroom.md``.
+     - Rows ``iref_headroom`` (RUN_IREF) and ``bias_startup``, and ``blk_bias`` at the four crossings (doc/crossings.md); ``signoff/lna_bias.toml`` row ``iref_pin_headroom`` on the block alone.
+   * - 19. The calibrate runs use reltol 2e-3, which moved the env step between two codes by up to 0.8 mV against reltol 1e-4, while the threshold budget had terms of 0.5 mV.
+     - moderate
+     - ``make records-tight`` reruns calibrate_high at ss_hot and calibrate_low at ff_cold at reltol 1e-4 beside the CI run's figures (doc/records.md). No budget term finer than the measured difference is claimed from a relaxed run.
+     - RUN_TIGHT
+   * - 20. The low band's best code used the whole trim range over the corners (code 0 at ss_hot, 5 to 6 at ff_cold, 7 tuning only to 4.42 GHz at fast_hot_low), so a larger MIM spread or a slower tone source left no code.
+     - moderate
+     - Recorded for now: ``make records-low-range`` gives the best low-band code and the gain lost to the range's end at every locked corner and crossing (doc/records.md). The range is widened with the dual mode's bank, whose units on node S serve the low band too.
+     - RUN_LOW (open until the dual mode's bank)
+   * - 21. doc/records.md held the calibration table twice, lna_capbank.spice described 12.9 um band MIMs where 12.5 um are built, and the header of the bank_code_swap fault had a broken sentence.
+     - minor
+     - One table, comments from the devices, and a header that says what the fault does and that ``model_high`` catches it.
+     - The files themselves.
+   * - 22. A separate notch branch for the dual mode adds off capacitance that the high band cannot hold.
+     - serious
+     - Open. The dual mode reuses the band branch, split into three groups, so the high band sees no new off branch.
+     - ``rf_high`` and ``stable_high`` with the dual hardware in place, at every corner, when the dual mode is built.
+   * - 23. In dual mode a table from the found code cannot set the lower peak.
+     - serious
+     - Open. R_Q is switched out in dual mode, and the table sets only the notch trim.
+     - ``rf_dual`` S21 at 4.4 GHz at every code within 1 dB, every corner, when the dual mode is built.
+   * - 24. The tone handshake hangs on a mode change that keeps the tone.
+     - serious
+     - Open. peak_search gains tone_sel, and a change that keeps it re-arms after a fixed settling count.
+     - Logic bench cases for high band to dual and back with tone_ready high, when the search knows the mode.
+   * - 25. Drawing the comparator and the sample-and-hold eats margins already near zero (threshold 2.84 mV against the 3 mV floor, hold error 0.43 mV against 0.5 mV).
+     - serious
+     - Open. The threshold floor is closed on the schematic first, then the two blocks are drawn with the coupling difference between their matched nodes held to 0.1 fF.
+     - Pending row ``comparator_threshold_floor``; block rows at env 0.15 V when the two blocks are drawn.
+   * - 26. With five more extracted blocks and the dual runs, CI passes 30 minutes.
+     - serious
+     - A CPU budget for each bench before each step (doc/cpu.md), capacitance-only extraction, and the CPU of the rf, twotone, detector, comparator and calibrate runs printed in every run.
+     - RUN_CPU

@@ -30,6 +30,9 @@ xbuf tank rf_out vb_sink vcc 0 lna_buffer
 rload rf_out 0 50
 xdet tank env vb_sink vb_det vcc 0 cal_detector
 
+* Solve with KLU, which costs less CPU; this bench has no .noise, which KLU breaks
+.options klu
+
 .control
 save iref vb_sink
 let sides = vector(3)

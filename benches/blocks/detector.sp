@@ -35,6 +35,9 @@ rcompare compare_source compare 1k
 xhold env held sample vdd_logic 0 cal_sample_hold
 xcmp env held compare cmp vdd_logic 0 cal_comparator
 
+* Solve with KLU, which costs less CPU; this bench has no .noise, which KLU breaks
+.options klu
+
 .control
 save env tank src amp vmeter#branch xdut.pre_in xdut.pre_out xdut.rect_base xcmp.gp
 

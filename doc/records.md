@@ -13,17 +13,17 @@ The gain model (model/uwb_lna_model.sv) gives S21 from rf_in to rf_out for a ban
 
 The model bench (`signoff sim signoff/uwb_lna.toml model --corner NAME`) runs these decks and the S21 of uwb_lna at 8.2 GHz and 4.4 GHz for every code, with the detector on the tank as in rf_high and rf_low, and compares the model with the transistors. Nothing in the model is fitted to that S21. `make model-params` writes each corner's parameter file to model/params.
 
-The table gives the largest model error over the eight codes (make model-params, 2026-12-23, lna_cascode and lna_capbank extracted, the other blocks schematic).
+The table gives the largest model error over the eight codes, from the model bench of the whole `signoff run signoff/uwb_lna.toml` of commit 4ac4580 (2026-12-23, 22:23 to 22:56 UTC), with lna_cascode, lna_capbank, lna_buffer, lna_bias and cal_detector extracted. `make model-params` wrote the corner files of model/params from the same design at 23:37 UTC.
 
 | Corner | error_high_db | error_low_db |
 |---|---|---|
-| tt | 0.015 | 0.038 |
-| ss_hot | 0.014 | 0.016 |
-| ss_cold | 0.013 | 0.033 |
-| ff_hot | 0.017 | 0.036 |
-| ff_cold | 0.019 | 0.064 |
+| tt | 0.015 | 0.039 |
+| ss_hot | 0.013 | 0.016 |
+| ss_cold | 0.013 | 0.034 |
+| ff_hot | 0.017 | 0.037 |
+| ff_cold | 0.020 | 0.065 |
 
-The fixed loads that the decks measure add up to about 119 fF in the high band and 125 fF in the low band at tt (buffer 57 fF, cascode 32 to 37 fF, detector 17 to 19 fF, wiring 10 fF, R_Q 2 fF). That is more than the 86 fF stand-in of the blk_capbank testbench and of netlist/tank_budget.md. The buffer's input conductance is slightly negative at both centres (-71 uS at 8.2 GHz and -23 uS at 4.4 GHz at tt), which R_Q's 9 mS swamps.
+The fixed loads that the decks measure add up to about 127 fF in the high band and 133 fF in the low band at tt (buffer 64 fF, cascode 32 to 37 fF, detector 18 to 20 fF, wiring 10 fF, R_Q 2 fF), with the buffer and the detector extracted. That is more than the 86 fF stand-in of the blk_capbank testbench and of netlist/tank_budget.md. The buffer's input conductance is slightly negative at both centres (-164 uS at 8.2 GHz and -50 uS at 4.4 GHz at tt), which R_Q's 9 mS swamps.
 
 With the bank code-swap fault (tests/faults/bank_code_swap.patch) applied by hand, the model bench gave error_high_db = 1.696 and error_low_db = 0.323 at tt, with the largest errors at codes 5 and 6.
 
@@ -48,19 +48,38 @@ The peak search runs in Icarus on the gain model and the front-end models of the
 
 Bit k holds 2^k units and the band branch eight, so a branch's error has the unit sigma over the square root of its unit count. The offset was measured at tt only and is used at every corner.
 
-You can repeat the record with `make records-calibration`, which runs 1000 draws at each corner from the corner files in model/params. It takes about 30 s of CPU a corner. The table below comes from `make records-calibration` on 2026-12-23, with the corner files of that day's `make model-params` and the peak search that ends a search on a low of tone_ready.
+You can repeat the record with `make records-calibration`, which runs 1000 draws at each corner from the corner files in model/params. It takes about 30 s of CPU a corner. The table below comes from `make records-calibration` on 2026-12-23 at 23:55 UTC, with the corner files that `make model-params` wrote at 23:37 UTC from the design with five blocks drawn.
 
 | Corner | Band | Draws | Loss over 1 dB | Worst loss | Code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | high | 1000 | 0.0% | 0.00 dB | 0 | 0 | 1000 | 0 | 0 | 0 | 0 | 0 |
 | tt | low | 1000 | 0.0% | 0.00 dB | 0 | 0 | 0 | 0 | 1000 | 0 | 0 | 0 |
 | ss_hot | high | 1000 | 0.0% | 0.00 dB | 0 | 0 | 1000 | 0 | 0 | 0 | 0 | 0 |
-| ss_hot | low | 1000 | 0.0% | 0.13 dB | 981 | 19 | 0 | 0 | 0 | 0 | 0 | 0 |
+| ss_hot | low | 1000 | 0.0% | 0.12 dB | 989 | 11 | 0 | 0 | 0 | 0 | 0 | 0 |
 | ss_cold | high | 1000 | 0.0% | 0.00 dB | 0 | 0 | 1000 | 0 | 0 | 0 | 0 | 0 |
-| ss_cold | low | 1000 | 0.0% | 0.16 dB | 240 | 759 | 1 | 0 | 0 | 0 | 0 | 0 |
+| ss_cold | low | 1000 | 0.0% | 0.15 dB | 405 | 595 | 0 | 0 | 0 | 0 | 0 | 0 |
 | ff_hot | high | 1000 | 0.0% | 0.00 dB | 0 | 0 | 0 | 1000 | 0 | 0 | 0 | 0 |
-| ff_hot | low | 1000 | 0.0% | 0.08 dB | 0 | 0 | 0 | 0 | 0 | 961 | 39 | 0 |
+| ff_hot | low | 1000 | 0.0% | 0.07 dB | 0 | 0 | 0 | 0 | 0 | 978 | 22 | 0 |
 | ff_cold | high | 1000 | 0.0% | 0.00 dB | 0 | 0 | 0 | 1000 | 0 | 0 | 0 | 0 |
-| ff_cold | low | 1000 | 0.0% | 0.10 dB | 0 | 0 | 0 | 0 | 0 | 703 | 297 | 0 |
+| ff_cold | low | 1000 | 0.0% | 0.09 dB | 0 | 0 | 0 | 0 | 0 | 888 | 112 | 0 |
 
-No draw lost more than 1 dB, and no search failed to end. In the high band every draw kept the model's best code (2 at tt and the slow corners, 3 at the fast corners). In the low band the two or three best codes lie within about 0.2 dB of each other, and the comparator offset and the MIM draws decide between them: at ss_cold 759 draws kept code 1 and 240 kept code 0, and the worst loss was 0.16 dB (ss_cold). The record uses the detector law fitted at tt in the high band at every corner, which is steeper near the peak than the transistor run (doc/logic_bench.md), so it can read a close step as a win more readily than the circuit.
+No draw lost more than 1 dB, and no search failed to end. In the high band every draw kept the model's best code (2 at tt and the slow corners, 3 at the fast corners). In the low band the two or three best codes lie within about 0.2 dB of each other, and the comparator offset and the MIM draws decide between them: at ss_cold 595 draws kept code 1 and 405 kept code 0, and the worst loss was 0.15 dB (ss_cold). The record uses the detector law fitted at tt in the high band at every corner, which is steeper near the peak than the transistor run (doc/logic_bench.md), so it can read a close step as a win more readily than the circuit.
+
+## Low band's trim range
+
+`make records-low-range` finds the low band's best code at 4.4 GHz from the gain model (benches/low_range.py), at the five locked corners from the corner files in model/params and at the four crossings from the model bench run through crossings/uwb_lna_crossings.toml. It also steps past the bank's ends, one LSB at a time (out of the band branch below code 0, into bit 0 above code 7), so that a peak beyond the range shows as the gain that the range's end loses. The table comes from the run of 2026-12-23 at 23:50 UTC on the design with five blocks drawn.
+
+| Corner | Best code | Peak at code | Lost to the range's end | One code inside each end |
+|---|---|---|---|---|
+| tt | 4 | 4 | 0.00 dB | yes |
+| ss_hot | 1 | 1 | 0.00 dB | yes |
+| ss_cold | 1 | 1 | 0.00 dB | yes |
+| ff_hot | 6 | 6 | 0.00 dB | yes |
+| ff_cold | 6 | 6 | 0.00 dB | yes |
+| fast_hot_low | 6 | 6 | 0.00 dB | yes |
+| fast_passives_worst | 2 | 2 | 0.00 dB | yes |
+| slow_cold | 1 | 1 | 0.00 dB | yes |
+| slow_passives_best | 6 | 6 | 0.00 dB | yes |
+
+The model's best code sits at least one code inside each end at every corner and crossing, and no gain is lost to the range's end. The margin is one code at ss_hot, ss_cold and slow_cold (code 1) and at ff_hot, ff_cold, fast_hot_low and slow_passives_best (code 6). Under mismatch the search keeps code 0 in most draws at ss_hot (table above), because code 1 must beat code 0 by the comparator's threshold and the model puts it only 0.11 dB above code 0 there (13.88 against 13.77 dB). The range is widened with the dual mode's bank, whose trim units on node S also serve the low band.
+
