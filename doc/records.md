@@ -48,7 +48,7 @@ The peak search runs in Icarus on the gain model and the front-end models of the
 
 Bit k holds 2^k units and the band branch eight, so a branch's error has the unit sigma over the square root of its unit count. The offset was measured at tt only and is used at every corner.
 
-You can repeat the record with `make records-calibration`, which runs 1000 draws at each corner from the corner files in model/params. It takes about 30 s of CPU a corner. The table below comes from `make records-calibration` on 2026-12-23 at 23:55 UTC, with the corner files that `make model-params` wrote at 23:37 UTC from the design with five blocks drawn.
+You can repeat the record with `make records-calibration`, which runs 1000 draws at each corner from the corner files in model/params. It takes about 30 s of CPU a corner. The table below comes from `make records-calibration` on 2026-12-23 at 23:45 UTC, with the corner files that `make model-params` wrote at 23:37 UTC from the design with five blocks drawn.
 
 | Corner | Band | Draws | Loss over 1 dB | Worst loss | Code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -67,7 +67,7 @@ No draw lost more than 1 dB, and no search failed to end. In the high band every
 
 ## Low band's trim range
 
-`make records-low-range` finds the low band's best code at 4.4 GHz from the gain model (benches/low_range.py), at the five locked corners from the corner files in model/params and at the four crossings from the model bench run through crossings/uwb_lna_crossings.toml. It also steps past the bank's ends, one LSB at a time (out of the band branch below code 0, into bit 0 above code 7), so that a peak beyond the range shows as the gain that the range's end loses. The table comes from the run of 2026-12-23 at 23:50 UTC on the design with five blocks drawn.
+`make records-low-range` finds the low band's best code at 4.4 GHz from the gain model (benches/low_range.py), at the five locked corners from the corner files in model/params and at the four crossings from the model bench run through crossings/uwb_lna_crossings.toml. It also steps past the bank's ends, one LSB at a time (out of the band branch below code 0, into bit 0 above code 7), so that a peak beyond the range shows as the gain that the range's end loses. The table comes from the run of 2026-12-23 at 23:46 UTC on the design with five blocks drawn.
 
 | Corner | Best code | Peak at code | Lost to the range's end | One code inside each end |
 |---|---|---|---|---|
