@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 CORNER ?= tt
 
-.PHONY: all venv test signoff layout plots crossings model-params records-gain records-calibration flow datasheet-plots clean sim-% records-tight records-low-range
+.PHONY: all venv test signoff layout plots crossings model-params records-gain records-calibration flow datasheet-plots clean sim-% records-tight records-low-range records-detector
 
 KLAYOUT ?= klayout
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out layout/draw.py,$(wildcard layout/*.py)))
@@ -117,17 +117,17 @@ records-calibration:
 # Rerun one calibration a band at reltol 1e-4, outside CI, beside the CI run's
 # figures (SIGNOFF_RUN, a whole signoff run of uwb_lna)
 SIGNOFF_RUN ?= build/signoff/uwb_lna/spec
-TIGHT_RUN := build/records/tight/spec
+TIGHT_RUN := build/records/tight
 records-tight: all venv
 	mkdir -p build/records
 	for case in "calibrate_high_tight ss_hot" "calibrate_low_tight ff_cold"; do \
 	  set -- $$case; \
 	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim records/uwb_lna_records.toml $$1 --corner $$2 --samples 0 \
-	    --out build/records/tight > build/records/$$1.log 2>&1 & \
+	    --out build/records/tight/$$1 > build/records/$$1.log 2>&1 & \
 	done; wait
 	$(PYTHON) benches/tight_record.py --out build/records/tight.md \
-	  --run "High band, ss_hot" $(SIGNOFF_RUN)/calibrate_high/ss_hot $(TIGHT_RUN)/calibrate_high_tight/ss_hot \
-	  --run "Low band, ff_cold" $(SIGNOFF_RUN)/calibrate_low/ff_cold $(TIGHT_RUN)/calibrate_low_tight/ff_cold
+	  --run "High band, ss_hot" $(SIGNOFF_RUN)/calibrate_high/ss_hot $(TIGHT_RUN)/calibrate_high_tight/spec/calibrate_high_tight/ss_hot \
+	  --run "Low band, ff_cold" $(SIGNOFF_RUN)/calibrate_low/ff_cold $(TIGHT_RUN)/calibrate_low_tight/spec/calibrate_low_tight/ff_cold
 	cat build/records/tight.md
 
 # Find the low band's best code at 4.4 GHz from the model at every locked
@@ -143,3 +143,10 @@ records-low-range: all venv
 	$(PYTHON) benches/low_range.py --out build/records/low_range.md \
 	  $(foreach corner,$(MODEL_CORNERS),$(LNA_PARAMS_DIR)/$(corner).svh) build/records/low_range_params/*.svh
 	cat build/records/low_range.md
+
+# Run the detector's settling at the corners that CI leaves out
+records-detector: all venv
+	mkdir -p build/records
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim records/uwb_lna_records.toml blk_detector --corner ss_cold,ff_hot \
+	  --samples 0 --out build/records/detector > build/records/detector.log 2>&1; \
+	  status=$$?; cat build/records/detector.log; exit $$status
