@@ -17,7 +17,7 @@ The calibration loop hangs on the tank. A preamp and emitter-follower rectifier 
 | vcc | supply | 1.5 V +-5% | RF supply |
 | vdd_logic | supply | 1.2 V +-10% | logic, switch gates, sample-and-hold, comparator |
 | gnd | supply | 0 V | the one ground, also the substrate |
-| iref | input | 100 uA into the pin, 1.23 V at tt (1.39 V at ss_cold) | reference current; the pin carries a 10 pF snubber |
+| iref | input | 100 uA into the pin from a PMOS mirror on vcc; the pin sits at 0.78 V at tt and 0.96 V at ss_cold, at least 0.46 V below vcc | reference current; the pin carries a 10 pF snubber |
 | band | input | vdd_logic CMOS, asynchronous | 0 selects the low band, 1 the high band |
 | clk | input | vdd_logic CMOS, 100 MHz | search clock |
 | rst_n | input | vdd_logic CMOS | asynchronous assert, synchronous release |
@@ -121,15 +121,22 @@ One calibration at 8.2 GHz and tt. The bank holds code 4 and held tracks env unt
 
 ![Calibration run](plots/calibration.png)
 
-The model's gain against frequency for every code and corner is in doc/records.md. The two drawn blocks:
+The model's gain against frequency for every code and corner is in doc/records.md. The five drawn blocks, each from its KLayout script under layout/ (`make plots`):
 
 ![lna_cascode layout](plots/lna_cascode_layout.png)
 
 ![lna_capbank layout](plots/lna_capbank_layout.png)
 
+![lna_buffer layout](plots/lna_buffer_layout.png)
+
+![lna_bias layout](plots/lna_bias_layout.png)
+
+![cal_detector layout](plots/cal_detector_layout.png)
+
 ## Limitations
 
-- lna_buffer, lna_bias and the calibration blocks are not drawn. Their figures come from schematics with estimated wire loads, so every RF row is reported as met on the schematic rather than on an extracted layout.
+- cal_sample_hold and cal_comparator are not drawn yet. Every RF row is met on the extracted layouts of the other five blocks, but the whole-circuit calibration rows include the two schematics and are reported as met on the schematic.
+- The low band's best code sits only one code inside its range at the slow and fast corners (doc/records.md), and the search keeps code 0 in most mismatch draws at ss_hot.
 - The designed comparator threshold falls to 2.84 mV at ff_hot with env at 0.15 V, below the 3 mV floor of the design's threshold budget. With the 3-sigma spread and the hold error the effective threshold can reach about -0.2 mV there. The calibration rows still hold at that corner, and the 1000-draw record shows no loss over 1 dB.
 - A calibrate run of the whole IP takes 310 to 545 s of CPU in ngspice, depending on the corner and on the load of the machine, against the design's cap of 240 s.
 - NF is from .noise, which ngspice computes for the linearised circuit. The noise of the switching calibration blocks is not included, and they are idle once calibration has ended.
