@@ -105,6 +105,21 @@ The corners are tt (1.5 V, 1.2 V, 27 C), ss_hot and ss_cold (1.425 V, 1.08 V, 12
 | Hold error | pedestal and droop over 210 ns, env 0.15 to 0.50 V | 0.43 mV | ss_cold | at most 0.5 mV | schematic |
 | env levels without a win | 0.15 to 0.50 V | 0 | | 0 | schematic |
 
+### Voltages on the thin-oxide devices
+
+signoff does not check the voltage across a device, so the two-tone and calibrate benches print the largest gate-source, gate-drain and drain-source voltage of every sg13_lv device that reaches vcc or the tank swing, and the rows lv_voltage_twotone, lv_voltage_cal_high and lv_voltage_cal_low hold the largest of them to 1.65 V at every corner. The kit's process specification (SG13G2 Process Specification, sections 2.1 NMOS and 2.2 PMOS) allows a gate-source voltage up to 1.65 V at 125 C on its 1.2 V devices, whose drain-source breakdown is at least 2.0 V. The bank's bit 0 switch stands for every off unit switch: its drain sits at vdd_logic through the drain resistor, and the tank swing reaches it through the unit MIM. The table gives ff_cold (vcc 1.575 V, vdd_logic 1.32 V) from the whole signoff run of commit 4ac4580, the worst corner of every row.
+
+| Device | Run | Gate-source | Gate-drain | Drain-source |
+|---|---|---|---|---|
+| Bias PMOS mirror (xmp1, xmp2) | two-tone | 0.75 V | 0.28 V | 0.52 V |
+| Bias PMOS level shifter (xmps) | two-tone | 0.40 V | 0.84 V | 1.24 V |
+| Bias NMOS beta helper (xmh) | two-tone | 0.39 V | 0.34 V | 0.73 V |
+| Bank switch, bit 0 | two-tone | 1.33 V | 1.42 V | 1.48 V |
+| Bank switch, bit 0 | calibration, high band | 1.34 V | 1.37 V | 1.40 V |
+| Bank switch, bit 0 | calibration, low band | 1.34 V | 1.37 V | 1.41 V |
+
+No device is over its rating. The bias devices print the same voltages, within 0.01 V, in all three runs.
+
 ## Curves
 
 The curves are drawn by doc/plots/datasheet_png.py (`make datasheet-plots`) from the run named above, at tt and at ss_hot, the corner of the lowest S21. S21, S11 and NF are taken at the code that the whole-circuit calibration kept at that corner (high band: code 2 at both corners; low band: code 4 at tt and code 0 at ss_hot). The band is shaded, and a red line marks the limit.
