@@ -83,3 +83,12 @@ No draw lost more than 1 dB, and no search failed to end. In the high band every
 
 The model's best code sits at least one code inside each end at every corner and crossing, and no gain is lost to the range's end. The margin is one code at ss_hot, ss_cold and slow_cold (code 1) and at ff_hot, ff_cold, fast_hot_low and slow_passives_best (code 6). Under mismatch the search keeps code 0 in most draws at ss_hot (table above), because code 1 must beat code 0 by the comparator's threshold and the model puts it only 0.11 dB above code 0 there (13.88 against 13.77 dB). The range is widened with the dual mode's bank, whose trim units on node S also serve the low band.
 
+
+## Detector settling at the corners outside CI
+
+CI runs the rows detector_settle_high and detector_settle_low at tt, ss_hot and ff_cold, and `make records-detector` runs blk_detector at the other two locked corners through records/uwb_lna_records.toml. The run of 2026-12-23 at 23:58 UTC on commit a794130, with the detector and the bias extracted, met the 14 ns bound at both:
+
+| Corner | Settling at 8.2 GHz | Settling at 4.4 GHz | Slope at 8.2 GHz |
+|---|---|---|---|
+| ss_cold | 10.1 ns | 11.0 ns | 23.8 mV/dB |
+| ff_hot | 8.6 ns | 10.0 ns | 22.3 mV/dB |
