@@ -92,3 +92,48 @@ CI runs the rows detector_settle_high and detector_settle_low at tt, ss_hot and 
 |---|---|---|---|
 | ss_cold | 10.1 ns | 11.0 ns | 23.8 mV/dB |
 | ff_hot | 8.6 ns | 10.0 ns | 22.3 mV/dB |
+
+## Calibration at tight tolerances
+
+The calibrate benches of CI run at reltol 2e-3 to keep their CPU down. `make records-tight` reruns calibrate_high at ss_hot and calibrate_low at ff_cold at reltol 1e-4 through records/uwb_lna_records.toml, and benches/tight_record.py sets each beside the same bench of a whole signoff run. The relaxed column below comes from the fresh-clone CI run of commit f49588b (2026-12-24), and the tight runs from `make records-tight` on the same design (2026-12-23 and 2026-12-24, KLU in both).
+
+| High band, ss_hot | reltol 2e-3 | reltol 1e-4 |
+|---|---|---|
+| Calibrated code | 1 | 2 |
+| Best code | 2 | 2 |
+| Error, dB | 0.147 | 0.000 |
+| CPU, s | 381 | 1268 |
+| env step between the two best codes, mV | 4.39 | 7.24 |
+| Code 0: gain, dB / env, V | 13.50 / 0.3052 | 13.38 / 0.3031 |
+| Code 1: gain, dB / env, V | 15.04 / 0.3378 | 14.95 / 0.3360 |
+| Code 2: gain, dB / env, V | 15.19 / 0.3422 | 15.23 / 0.3432 |
+| Code 3: gain, dB / env, V | 13.82 / 0.3132 | 13.98 / 0.3170 |
+| Code 4: gain, dB / env, V | 11.86 / 0.2759 | 12.07 / 0.2798 |
+| Code 5: gain, dB / env, V | 9.98 / 0.2461 | 10.20 / 0.2494 |
+| Code 6: gain, dB / env, V | 8.30 / 0.2247 | 8.50 / 0.2272 |
+| Code 7: gain, dB / env, V | 6.83 / 0.2097 | 7.02 / 0.2116 |
+
+
+Largest change at the tight tolerance: 0.213 dB of a code's gain, 3.99 mV of a code's env, 2.85 mV of the env step between the two best codes, at 3.3 times the CPU.
+
+| Low band, ff_cold | reltol 2e-3 | reltol 1e-4 |
+|---|---|---|
+| Calibrated code | 4 | 4 |
+| Best code | 6 | 6 |
+| Error, dB | 0.209 | 0.269 |
+| CPU, s | 400 | 859 |
+| env step between the two best codes, mV | 0.72 | 0.53 |
+| Code 0: gain, dB / env, V | 17.80 / 0.4342 | 17.70 / 0.4318 |
+| Code 1: gain, dB / env, V | 18.29 / 0.4439 | 18.19 / 0.4418 |
+| Code 2: gain, dB / env, V | 18.72 / 0.4518 | 18.64 / 0.4501 |
+| Code 3: gain, dB / env, V | 19.09 / 0.4579 | 19.02 / 0.4565 |
+| Code 4: gain, dB / env, V | 19.37 / 0.4625 | 19.32 / 0.4614 |
+| Code 5: gain, dB / env, V | 19.53 / 0.4646 | 19.51 / 0.4639 |
+| Code 6: gain, dB / env, V | 19.58 / 0.4653 | 19.59 / 0.4650 |
+| Code 7: gain, dB / env, V | 19.49 / 0.4643 | 19.53 / 0.4645 |
+
+
+Largest change at the tight tolerance: 0.101 dB of a code's gain, 2.39 mV of a code's env, 0.20 mV of the env step between the two best codes, at 2.1 times the CPU.
+
+At ss_hot the relaxed run reads the env step between codes 2 and 1 as 4.4 mV where the tight run gives 7.2 mV, and it keeps code 1 (0.15 dB below the best) where the tight run keeps code 2. Every code's env moves by up to 4.0 mV and its gain by up to 0.21 dB. At ff_cold the two runs keep the same code, and the step between the two best codes moves by only 0.2 mV. The threshold budget therefore claims no term finer than about 3 mV from a relaxed run: the error bounds of netlist/tank_budget.md rest on the tight runs and on block benches at reltol 1e-4, and the calibration rows of CI, which pass with 0.8 dB to spare, are read with this error in mind.
+

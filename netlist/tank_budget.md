@@ -62,7 +62,7 @@ The detected level of every code comes from the calibration runs with both drawn
 | Low, tt | 3 | code 4: 0.04 dB, -0.1 mV | code 2: 0.11 dB, 3.3 mV | 30 mV/dB (code 2) |
 | Low, ss_hot | 1 | code 2: 0.06 dB, 1.1 mV | code 0: 0.08 dB, 2.0 mV | 18.6 mV/dB |
 
-The two best high-band codes lie only 7.7 mV apart at both corners, so the step alone does not hold the calibration rows. A code that fails to win can be better than the held one by at most the effective threshold over the slope near the peak. For the 7 mV budget of the effective threshold this bound is 0.33 dB in the high band (21.4 mV/dB at ss_hot) and 0.38 dB in the low band (18.6 mV/dB at ss_hot). In the low band at tt, codes 3 and 4 differ by 0.04 dB and by less than 0.1 mV of env, so either can be kept.
+The two best high-band codes lie only 7.7 mV apart at both corners, so the step alone does not hold the calibration rows. A code that fails to win can be better than the held one by at most the effective threshold over the slope near the peak. For the 7 mV budget of the effective threshold this bound is 0.33 dB in the high band (21.4 mV/dB at ss_hot) and 0.38 dB in the low band (18.6 mV/dB at ss_hot). In the low band at tt, codes 3 and 4 differ by 0.04 dB and by less than 0.1 mV of env, so either can be kept. These levels come from relaxed runs (reltol 2e-3). Against reltol 1e-4 such a run misreads the env step between the two best codes by up to 2.9 mV and a code's env by up to 4.0 mV (doc/records.md, calibrate_high at ss_hot), so no term of the threshold budget finer than about 3 mV is taken from a relaxed run.
 
 ## Switching
 
