@@ -135,5 +135,5 @@ Largest change at the tight tolerance: 0.213 dB of a code's gain, 3.99 mV of a c
 
 Largest change at the tight tolerance: 0.101 dB of a code's gain, 2.39 mV of a code's env, 0.20 mV of the env step between the two best codes, at 2.1 times the CPU.
 
-At ss_hot the relaxed run reads the env step between codes 2 and 1 as 4.4 mV where the tight run gives 7.2 mV, and it keeps code 1 (0.15 dB below the best) where the tight run keeps code 2. Every code's env moves by up to 4.0 mV and its gain by up to 0.21 dB. At ff_cold the two runs keep the same code, and the step between the two best codes moves by only 0.2 mV. The threshold budget therefore claims no term finer than about 3 mV from a relaxed run: the error bounds of netlist/tank_budget.md rest on the tight runs and on block benches at reltol 1e-4, and the calibration rows of CI, which pass with 0.8 dB to spare, are read with this error in mind.
+At ss_hot the relaxed run reads the env step between codes 2 and 1 as 4.4 mV where the tight run gives 7.2 mV, and it keeps code 1 (0.15 dB below the best) where the tight run keeps code 2. Every code's env moves by up to 4.0 mV and its gain by up to 0.21 dB. At ff_cold the two runs keep the same code, and the step between the two best codes moves by only 0.2 mV. The threshold budget therefore claims no term finer than about 3 mV from a relaxed run (netlist/tank_budget.md). The terms of 0.5 mV (pedestal, droop, kickback) come from the block benches of the sample-and-hold and the comparator, which run at reltol 1e-4. The calibration rows of CI pass with at least 0.7 dB to spare, more than the 0.15 dB that the tolerance moved the error here.
 
