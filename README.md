@@ -20,35 +20,35 @@ swallow-tune is a band-switchable ultra-wideband low-noise amplifier for an auto
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/uwb_lna.toml` on 2026-12-23 (15:52 to 16:19 UTC) of the design of commit a2facfc, which ended in SIGNOFF PASS. The fresh-clone run of `.ci/run` on commit d51b57d (1250 s on 8 cores, every configuration SIGNOFF PASS) printed the same value for every row. The slack figures come from the later fresh-clone run on commit 38643f9 (1488 s, every configuration SIGNOFF PASS), after the flow's constraint on cmp was raised to the comparator's slowest decision (doc/notes/peak_search-flow-cmp-delay.md); every other row printed the same value there. lna_cascode and lna_capbank are simulated from their extracted layouts in every bench. lna_buffer, lna_bias and the calibration blocks are schematics with estimated wire loads, so signoff reports the RF rows as met on the schematic. The worst corner is the worst of tt, ss_hot, ss_cold, ff_hot and ff_cold, and the mismatch rows take five fixed-seed samples at tt. The datasheet (doc/datasheet.md) has the full table with the typical figures, the curves and the operating conditions.
+Every figure below comes from the fresh-clone run of `.ci/run` on commit f49588b (2026-12-24, 00:01 to 00:33 UTC, 1869 s on 8 cores), in which every configuration in signoff/ ended in SIGNOFF PASS. lna_cascode, lna_capbank, lna_buffer, lna_bias and cal_detector are drawn and simulated from their extracted layouts in every bench, so the RF rows are met on extracted layouts (signoff's values.csv names their netlist "configured", and its table reads "met", not "met on the schematic"). cal_sample_hold and cal_comparator are still schematics, so the whole-circuit rows are reported as met on the schematic. The worst corner is the worst of tt, ss_hot, ss_cold, ff_hot and ff_cold, and the mismatch rows take five fixed-seed samples at tt. The datasheet (doc/datasheet.md) has the full table with the typical figures, the curves and the operating conditions.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| S21 at 8.2 GHz, calibrated code | at least 12 dB | 14.72 dB | ss_hot |
-| S21 at 4.4 GHz, calibrated code | at least 10 dB | 13.02 dB | ss_hot |
-| NF, 6 to 10.4 GHz | at most 5 dB | 3.69 dB | ss_hot |
-| NF, 3.25 to 5.6 GHz | at most 5 dB | 3.75 dB | ss_hot |
-| S11, 6 to 10.4 GHz | at most -6 dB | -9.24 dB | ff_hot |
-| S11, 3.25 to 5.6 GHz | at most -6 dB | -8.89 dB | ff_hot |
-| Stability factor mu, 0.1 to 20 GHz, both bands | at least 1 | 1.010 (at 0.1 GHz) | ff_cold |
-| IIP3 at 8.2 GHz, two tones 100 MHz apart | at least -15 dBm | -9.18 dBm | ff_cold |
-| Gain at the 8.2 GHz tone after calibration, whole circuit | at least 12 dB | 15.09 dB | ss_hot |
-| Calibration error, 8.2 GHz tone | at most 1 dB | 0 dB | every corner |
-| Calibration error, 4.4 GHz tone | at most 1 dB | 0.23 dB | ff_cold |
+| S21 at 8.2 GHz, calibrated code (extracted) | at least 12 dB | 14.95 dB | ss_hot |
+| S21 at 4.4 GHz, calibrated code (extracted) | at least 10 dB | 13.04 dB | ss_hot |
+| NF, 6 to 10.4 GHz (extracted) | at most 5 dB | 3.70 dB | ss_hot |
+| NF, 3.25 to 5.6 GHz (extracted) | at most 5 dB | 3.73 dB | ss_hot |
+| S11, 6 to 10.4 GHz (extracted) | at most -6 dB | -9.31 dB | ff_hot |
+| S11, 3.25 to 5.6 GHz (extracted) | at most -6 dB | -8.97 dB | ff_hot |
+| Stability factor mu, 0.1 to 20 GHz, both bands (extracted) | at least 1 | 1.010 | ff_cold |
+| IIP3 at 8.2 GHz, two tones 100 MHz apart | at least -15 dBm | -9.98 dBm | ff_cold |
+| Gain at the 8.2 GHz tone after calibration, whole circuit | at least 12 dB | 15.04 dB | ss_hot |
+| Calibration error, 8.2 GHz tone | at most 1 dB | 0.25 dB | ff_cold |
+| Calibration error, 4.4 GHz tone | at most 1 dB | 0.21 dB | ff_cold |
 | Calibration error under mismatch, 8.2 GHz tone | at most 1 dB | 0 dB | tt, every sample |
-| Calibration error under mismatch, 4.4 GHz tone | at most 1 dB | 0.044 dB | tt, sample 3 |
-| Total power, both supplies | at most 24 mW | 16.35 mW | tt only |
-| Model against transistor S21, 8.2 GHz (model) | at most 1 dB | 0.019 dB | ff_cold |
-| Model against transistor S21, 4.4 GHz (model) | at most 1 dB | 0.064 dB | ff_cold |
+| Calibration error under mismatch, 4.4 GHz tone | at most 1 dB | 0.063 dB | tt, sample 1 |
+| Total power, both supplies | at most 24 mW | 16.57 mW | tt only |
+| Model against transistor S21, 8.2 GHz (model) | at most 1 dB | 0.020 dB | ff_cold |
+| Model against transistor S21, 4.4 GHz (model) | at most 1 dB | 0.065 dB | ff_cold |
 | Failed checks of the logic testbench (RTL) | 0 | 0 | five corners' model parameters |
 | Outputs unknown after reset, Icarus (RTL) | 0 | 0 | |
-| Setup and hold slack at 100 MHz, 5% derate (routed) | at least 0 ns | 0.83 and 0.38 ns slow, 1.40 and 0.13 ns fast | fresh-clone CI run of 38643f9 |
+| Setup and hold slack at 100 MHz, 5% derate (routed) | at least 0 ns | 0.83 and 0.38 ns slow, 1.40 and 0.13 ns fast | |
 | Detailed router violations (routed) | 0 | 0 | |
-| NF at 8.2 GHz (stretch) | at most 3.5 dB | 1.39 dB | tt only |
+| NF at 8.2 GHz (stretch, extracted) | at most 3.5 dB | 1.38 dB | tt only |
 
-The project adds its own rows on the blocks, each at every corner: the overshoot of the reference loop (6.9% against 20%), the detector's settling at the comparator's gate (12.7 ns against 14 ns), a win at every env level from 0.15 to 0.50 V, the comparator's threshold sigma over 16 seeds (0.64 mV against 0.67 mV), the hold error over the longest hold (0.43 mV against 0.5 mV), and the tone_ready re-arm. The drawn blocks have their own configurations: `signoff/lna_cascode.toml` (effective fT of Q1, 30.25 GHz extracted at ss_hot against 30 GHz) and `signoff/lna_capbank.toml` (fine LSB at 8.2 GHz), each with DRC and LVS. Three planted faults are caught in that run (a mistyped C_in by s11_high, code0 and code1 swapped at the bank by model_high, and a best code not updated on a win by logic_bench), and a layout fault by the LVS of lna_capbank.
+The project adds its own rows on the blocks, each at every corner unless it says otherwise: the iref pin at least 0.25 V below vcc with a PMOS mirror feeding it (0.47 V at ss_cold), the bias start-up (63 ns against 250 ns), the overshoot of the reference loop (6.2% against 20%), the detector's settling at the comparator's gate (12.5 ns against 14 ns, at tt, ss_hot and ff_cold in CI and the other corners in doc/records.md), a win at every env level from 0.15 to 0.50 V, the comparator's threshold sigma over 16 seeds (0.64 mV against 0.67 mV), the hold error over the longest hold (0.43 mV against 0.5 mV), the tone_ready re-arm, and the largest voltage on the thin-oxide devices that reach vcc or the tank swing (1.48 V against the kit's 1.65 V). Each drawn block has its own configuration with DRC, LVS and one row on that block alone: `signoff/lna_cascode.toml` (effective fT of Q1), `signoff/lna_capbank.toml` (fine LSB), `signoff/lna_buffer.toml` (gain into 50 ohm at 8.2 GHz, 0.815 at worst against 0.80), `signoff/lna_bias.toml` (iref pin headroom, 0.72 V at worst against 0.25 V) and `signoff/cal_detector.toml` (slope at 8.2 GHz, 21.1 mV/dB at worst against 15 mV/dB). Three planted faults are caught in that run (a mistyped C_in by s11_high, code0 and code1 swapped at the bank by model_high, and a best code not updated on a win by logic_bench), and a layout fault by the LVS of lna_capbank.
 
-Open items of the design stand in `signoff/pending`: the RF rows on undrawn blocks, the comparator's threshold floor at ff_hot, and the CPU time of a calibrate run.
+Open items of the design stand in `signoff/pending`: the comparator's threshold floor at ff_hot, the CPU time of a calibrate run, and the low band's trim range, which the dual mode's bank widens.
 
 ## Ports
 
@@ -59,7 +59,7 @@ Open items of the design stand in `signoff/pending`: the RF rows on undrawn bloc
 | vcc | supply | 1.5 V +-5% | RF supply |
 | vdd_logic | supply | 1.2 V +-10% | logic, switch gates, sample-and-hold, comparator |
 | gnd | supply | 0 V | the one ground, also the substrate |
-| iref | input | 100 uA into the pin from a PMOS mirror on vcc, pin at 0.84 V at tt and 0.97 V at ss_cold (at least 0.25 V below vcc at every corner, row iref_headroom), 10 pF snubber on the pin | reference current |
+| iref | input | 100 uA into the pin from a PMOS mirror on vcc, pin at 0.78 V at tt and 0.96 V at ss_cold (at least 0.25 V below vcc at every corner, row iref_headroom), 10 pF snubber on the pin | reference current |
 | band | input | vdd_logic CMOS, asynchronous | 0 selects the low band, 1 the high band |
 | clk | input | vdd_logic CMOS, 100 MHz | search clock |
 | rst_n | input | vdd_logic CMOS | asynchronous assert, synchronous release |
