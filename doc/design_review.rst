@@ -235,15 +235,15 @@ The drawn cascode and bank, the model, the logic and its flow were read as netli
    * - 18. The iref pin sat at 1.39 V at ss_cold against vcc of 1.425 V, so a PMOS mirror on vcc, the usual reference source, had 35 mV to work in. The ideal source of the bench hid it.
      - serious
      - A PMOS follower between the pin and the beta helper's gate takes back the helper's VGS, so the pin sits within 0.15 V of VBE, 0.96 V at ss_cold. blk_bias feeds iref from a PMOS mirror of the kit. See ``doc/notes/lna_bias-iref-headroom.md``.
-     - Rows ``iref_headroom`` (RUN_IREF) and ``bias_startup``, and ``blk_bias`` at the four crossings (doc/crossings.md); ``signoff/lna_bias.toml`` row ``iref_pin_headroom`` on the block alone.
+     - Rows ``iref_headroom`` (0.47 V at ss_cold in the fresh-clone CI run of f49588b) and ``bias_startup``, and ``blk_bias`` at the four crossings (doc/crossings.md); ``signoff/lna_bias.toml`` row ``iref_pin_headroom`` on the block alone.
    * - 19. The calibrate runs use reltol 2e-3, which moved the env step between two codes by up to 0.8 mV against reltol 1e-4, while the threshold budget had terms of 0.5 mV.
      - moderate
      - ``make records-tight`` reruns calibrate_high at ss_hot and calibrate_low at ff_cold at reltol 1e-4 beside the CI run's figures (doc/records.md). No budget term finer than the measured difference is claimed from a relaxed run.
-     - RUN_TIGHT
+     - ``make records-tight`` beside the fresh-clone CI run of f49588b (doc/records.md): at ss_hot the relaxed run misread the step between the two best codes by 2.9 mV and kept code 1 where the tight run kept code 2; ``netlist/tank_budget.md`` claims no term finer than about 3 mV from a relaxed run.
    * - 20. The low band's best code used the whole trim range over the corners (code 0 at ss_hot, 5 to 6 at ff_cold, 7 tuning only to 4.42 GHz at fast_hot_low), so a larger MIM spread or a slower tone source left no code.
      - moderate
      - Recorded for now: ``make records-low-range`` gives the best low-band code and the gain lost to the range's end at every locked corner and crossing (doc/records.md). The range is widened with the dual mode's bank, whose units on node S serve the low band too.
-     - RUN_LOW (open until the dual mode's bank)
+     - ``make records-low-range`` (2026-12-23): the model's best code sits exactly one code inside at seven of nine corners and crossings. Pending row ``low_band_range`` until the dual mode's bank.
    * - 21. doc/records.md held the calibration table twice, lna_capbank.spice described 12.9 um band MIMs where 12.5 um are built, and the header of the bank_code_swap fault had a broken sentence.
      - minor
      - One table, comments from the devices, and a header that says what the fault does and that ``model_high`` catches it.
@@ -267,4 +267,4 @@ The drawn cascode and bank, the model, the logic and its flow were read as netli
    * - 26. With five more extracted blocks and the dual runs, CI passes 30 minutes.
      - serious
      - A CPU budget for each bench before each step (doc/cpu.md), capacitance-only extraction, and the CPU of the rf, twotone, detector, comparator and calibrate runs printed in every run.
-     - RUN_CPU
+     - doc/cpu.md: 11,817 s of bench time before and 15,059 s after the three blocks were drawn; with KLU and the detector's settling at three corners in CI, the fresh-clone CI run of f49588b took 1869 s. Pending row ``calibrate_run_time``.
