@@ -19,7 +19,7 @@ xmps dshift iref gnd vcc sg13_lv_pmos w=40u l=0.3u ng=8
 xrshift vcc dshift gnd rhigh w=0.5u l=20u
 * The wide, short follower with 100 uA of pull-down keeps its own VGS low for
 * the shift node's headroom, and fast enough against vb_sink's 5.4 pF that
-* the loop overshoots 8% at worst with 10 pF on the pin.
+* the loop overshoots 6% at worst (ss_cold) with 10 pF on the pin.
 xmh vcc dshift vb_sink gnd sg13_lv_nmos w=80u l=0.3u ng=16
 xrpd vb_sink gnd gnd rppd w=1u l=30u
 
