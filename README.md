@@ -48,7 +48,7 @@ Every figure below comes from the fresh-clone run of `.ci/run` on commit f49588b
 
 The project adds its own rows on the blocks, each at every corner unless it says otherwise: the iref pin at least 0.25 V below vcc with a PMOS mirror feeding it (0.47 V at ss_cold), the bias start-up (63 ns against 250 ns), the overshoot of the reference loop (6.2% against 20%), the detector's settling at the comparator's gate (12.5 ns against 14 ns, at tt, ss_hot and ff_cold in CI and the other corners in doc/records.md), a win at every env level from 0.15 to 0.50 V, the comparator's threshold sigma over 16 seeds (0.64 mV against 0.67 mV), the hold error over the longest hold (0.43 mV against 0.5 mV), the tone_ready re-arm, and the largest voltage on the thin-oxide devices that reach vcc or the tank swing (1.48 V against the kit's 1.65 V). Each drawn block has its own configuration with DRC, LVS and one row on that block alone: `signoff/lna_cascode.toml` (effective fT of Q1), `signoff/lna_capbank.toml` (fine LSB), `signoff/lna_buffer.toml` (gain into 50 ohm at 8.2 GHz, 0.815 at worst against 0.80), `signoff/lna_bias.toml` (iref pin headroom, 0.72 V at worst against 0.25 V) and `signoff/cal_detector.toml` (slope at 8.2 GHz, 21.1 mV/dB at worst against 15 mV/dB). Three planted faults are caught in that run (a mistyped C_in by s11_high, code0 and code1 swapped at the bank by model_high, and a best code not updated on a win by logic_bench), and a layout fault by the LVS of lna_capbank.
 
-Open items of the design stand in `signoff/pending`: the comparator's threshold floor at ff_hot, the CPU time of a calibrate run, and the low band's trim range, which the dual mode's bank widens.
+Open items of the design stand in `signoff/pending`: the comparator's threshold floor at ff_hot, the CPU time of a calibrate run, the low band's trim range, which the dual mode's bank widens, and the CI time (1820 s in the last fresh-clone run, of 467698f, against 30 minutes).
 
 ## Ports
 

@@ -58,4 +58,4 @@ Two changes followed to bring CI back under 30 minutes:
 - The calibrate, twotone, detector and reference-step benches solve with KLU, none of them runs .noise. Side by side at tt, calibrate_high took 427 s against 487 s with the default solver, blk_detector 355 s against its 404 s in the whole run, with the same figures.
 - The detector's settling rows run at tt, ss_hot and ff_cold in CI, where ss_hot settles slowest, and at ss_cold and ff_hot in `make records-detector` (doc/records.md). That removes two runs of about 400 s.
 
-The fresh-clone CI run that closes this step gives the time of the whole.
+The fresh-clone CI runs after these changes took 1869 s (f49588b), 1853 s (6175c58) and, with the detector's rows placed first among the project's rows, 1820 s (467698f), still 20 s over the 30 minutes; the row ci_time in signoff/pending holds it.
