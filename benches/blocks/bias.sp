@@ -82,5 +82,8 @@ print startup_ns
 meas tran vb_sink_early find v(vb_sink) at=700n
 let settle_mv = 1e3*abs(vb_sink_v - vb_sink_early)
 print settle_mv
+
+* CPU time of the run
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -94,5 +94,8 @@ while case < 3
 end
 echo "sink_overshoot_pct = $&overshoot_worst"
 echo "settle_ns = $&settle_worst"
+
+* CPU time of the run
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

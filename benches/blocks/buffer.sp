@@ -24,5 +24,8 @@ let gain = mag(v(out)/v(in))
 let buf_gain_low = gain[0]
 let buf_gain_high = gain[2]
 print buf_gain_low buf_gain_high
+
+* CPU time of the run
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -142,5 +142,8 @@ let z_low = z_tone[8,15]
 let spread_high_db = 20*log10(vecmax(z_high)/vecmin(z_high))
 let spread_low_db = 20*log10(vecmax(z_low)/vecmin(z_low))
 print spread_high_db spread_low_db
+
+* CPU time of the run
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

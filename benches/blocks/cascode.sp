@@ -49,5 +49,8 @@ let gm = 1e3*mag(i(vout))
 let gm_low_ms = gm[0]
 let gm_high_ms = gm[2]
 print gm_low_ms gm_high_ms
+
+* CPU time of the run
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -110,5 +110,8 @@ print code_final code_final_all_win search_cycles search_cycles_all_win
 print busy_cycles tone_to_done_cycles compares win_samples band_on_level
 print code_waiting busy_waiting compares_before_retune
 print busy_fall_ps vdd_logic_power_uw
+
+* CPU time of the run
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -141,5 +141,8 @@ print pedestal_high_mv pedestal_mid_mv pedestal_low_mv pedestal_floor_mv track_e
 print droop_down_mv droop_up_mv droop_floor_mv pedestal_droop_mv hold_error_mv
 print coupling_down_pct coupling_up_pct
 print kick_held_mv kick_env_mv kick_residual_mv
+
+* CPU time of the run
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end
