@@ -1,5 +1,6 @@
 * Whole-circuit calibration run, shared by both bands
-* The deck that includes this sets tone_freq, band_level, max_step and cal_reltol.
+* The deck that includes this sets tone_freq, band_level, max_step, cal_reltol
+* and stop_after.
 
 * Device under test
 xdut rf_in rf_out iref band clk rst_n tone_ready busy vcc vdd_logic 0 swallow_tune
@@ -7,6 +8,7 @@ xdut rf_in rf_out iref band clk rst_n tone_ready busy vcc vdd_logic 0 swallow_tu
 * Supplies and reference
 vvcc vcc 0 {vdd}
 vvdd vdd_logic 0 {vdd_logic}
+.csparam logic_supply = {vdd_logic}
 iiref 0 iref 100u
 
 * Start Newton near the bias loop's solution
@@ -43,7 +45,31 @@ save v(vcc) v(iref) v(xdut.vb_det) v(xdut.vb_sink) v(xdut.xlna.xbias.pg) v(xdut.
 * Trapezoidal steps keep the tone's amplitude, and max_step holds the
 * frequency warping of the method under 1% at the tone.
 option reltol=$cal_reltol abstol=1e-10 vntol=1e-5 method=trap
-tran 2p 490n 0 $max_step
+
+* Stop the run stop_after past the fall of busy
+* busy is high from reset until the search ends, so the run pauses at 100 ns
+* and then watches for the fall. stop_after holds the two windows of the
+* calibrated gain. A search that never ends runs on to 490 ns, where the
+* post script refuses it, and is never resumed from its end, since a resume
+* there starts the analysis again.
+let run_end = 490n
+let half = logic_supply / 2
+stop when time > 100n
+tran 2p $&run_end 0 $max_step
+let t_now = time[length(time) - 1]
+if t_now < run_end
+  delete all
+  stop when v(busy) < $&half
+  resume
+end
+let t_now = time[length(time) - 1]
+if t_now < run_end
+  delete all
+  let t_stop = t_now + $stop_after
+  stop when time > $&t_stop
+  resume
+end
+delete all
 
 * CPU time of the run, which the plan caps at 4 minutes
 shell sh $ROOT/benches/cpu_time.sh

@@ -14,6 +14,7 @@ Calibration, high band
 .param tone_freq=8.2g band_level=1
 .control
 set max_step = 6p
+set stop_after = 15n
 set cal_reltol = 2e-3
 .endc
 .include calibrate.inc

@@ -14,6 +14,7 @@ Calibration, low band
 .param tone_freq=4.4g band_level=0
 .control
 set max_step = 10p
+set stop_after = 25n
 set cal_reltol = 2e-3
 .endc
 .include calibrate.inc

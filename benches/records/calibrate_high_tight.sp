@@ -14,6 +14,7 @@ Calibration, high band, at tight tolerances
 .param tone_freq=8.2g band_level=1
 .control
 set max_step = 6p
+set stop_after = 15n
 set cal_reltol = 1e-4
 .endc
 .include ../calibrate.inc

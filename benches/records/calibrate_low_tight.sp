@@ -14,6 +14,7 @@ Calibration, low band, at tight tolerances
 .param tone_freq=4.4g band_level=0
 .control
 set max_step = 10p
+set stop_after = 25n
 set cal_reltol = 1e-4
 .endc
 .include ../calibrate.inc
