@@ -16,8 +16,10 @@ iref vcc iref dc 100u
 xbias iref vb_in vcas vb_sink vb_det vcc 0 lna_bias
 
 * Tone envelope: off, -30 dBm swing, 1 dB and 3 dB lower, then back up
-vamp amp 0 dc 0 pwl(0 0 60n 0 60.2n {a_tone} 160n {a_tone} 160.2n {a_tone*0.891251}
-+ 260n {a_tone*0.891251} 260.2n {a_tone*0.707946} 360n {a_tone*0.707946} 360.2n {a_tone} 460n {a_tone})
+* Each level holds 40 ns, about three times the 14 ns that settling may take,
+* so a slow settling still shows in full.
+vamp amp 0 dc 0 pwl(0 0 20n 0 20.2n {a_tone} 60n {a_tone} 60.2n {a_tone*0.891251}
++ 100n {a_tone*0.891251} 100.2n {a_tone*0.707946} 140n {a_tone*0.707946} 140.2n {a_tone} 180n {a_tone})
 
 * Tank stand-in, 80 ohm at resonance and biased at vcc
 btone emf 0 v = v(vcc) + v(amp)*sin(2*pi*f_tone*time)
@@ -62,18 +64,20 @@ foreach tone 8.2e9 4.4e9
   else
     set suffix = "_low"
   end
+  * Hold the points per tone period of a 4 ps step at 8.2 GHz
   alterparam f_tone = $tone
   reset
-  tran 4p 460n 0 4p
+  let max_step = 4p * 8.2e9 / $tone
+  tran 4p 180n 0 $&max_step
 
   * Average env at the end of each step
-  meas tran idle avg v(env) from=50n to=58n
-  meas tran env_on avg v(env) from=150n to=158n
-  meas tran down1 avg v(env) from=250n to=258n
-  meas tran down3 avg v(env) from=350n to=358n
-  meas tran back avg v(env) from=450n to=458n
-  meas tran ripple pp v(env) from=150n to=158n
-  meas tran swing pp v(tank) from=150n to=158n
+  meas tran idle avg v(env) from=10n to=18n
+  meas tran env_on avg v(env) from=50n to=58n
+  meas tran down1 avg v(env) from=90n to=98n
+  meas tran down3 avg v(env) from=130n to=138n
+  meas tran back avg v(env) from=170n to=178n
+  meas tran ripple pp v(env) from=50n to=58n
+  meas tran swing pp v(tank) from=50n to=58n
   let ripple_mv = ripple*1000
   let swing_mv = swing/2*1000
   let slope = (env_on - down1)*1000
@@ -90,15 +94,15 @@ foreach tone 8.2e9 4.4e9
   * Settle to 1 mV after each step, at the comparator's gate
   * The comparator decides on its gate MIM, which follows env through the
   * input switch and carries a small part of env's ripple.
-  meas tran gate_on avg v(xcmp.gp) from=150n to=158n
-  meas tran gate_down1 avg v(xcmp.gp) from=250n to=258n
-  meas tran gate_down3 avg v(xcmp.gp) from=350n to=358n
-  meas tran gate_back avg v(xcmp.gp) from=450n to=458n
+  meas tran gate_on avg v(xcmp.gp) from=50n to=58n
+  meas tran gate_down1 avg v(xcmp.gp) from=90n to=98n
+  meas tran gate_down3 avg v(xcmp.gp) from=130n to=138n
+  meas tran gate_back avg v(xcmp.gp) from=170n to=178n
   let starts = vector(4)
-  let starts[0] = 60.2n
-  let starts[1] = 160.2n
-  let starts[2] = 260.2n
-  let starts[3] = 360.2n
+  let starts[0] = 20.2n
+  let starts[1] = 60.2n
+  let starts[2] = 100.2n
+  let starts[3] = 140.2n
   let finals = vector(4)
   let finals[0] = gate_on
   let finals[1] = gate_down1
@@ -107,7 +111,7 @@ foreach tone 8.2e9 4.4e9
   let settle = vector(4)
   let step = 0
   while step < 4
-    let window = (time ge starts[step]) * (time le starts[step] + 98n)
+    let window = (time ge starts[step]) * (time le starts[step] + 38n)
     let outside = (abs(v(xcmp.gp) - finals[step]) gt 1m) * window
     let settle[step] = (vecmax(time*outside) - starts[step])*1e9
     let step = step + 1
@@ -118,8 +122,8 @@ foreach tone 8.2e9 4.4e9
   echo "settle_ns{$suffix} = $&settle_steps"
 
   * Detector current from vcc, idle and with the tone
-  meas tran icc_idle avg vmeter#branch from=50n to=58n
-  meas tran icc_tone avg vmeter#branch from=150n to=158n
+  meas tran icc_idle avg vmeter#branch from=10n to=18n
+  meas tran icc_tone avg vmeter#branch from=50n to=58n
   let idle_ma = icc_idle*1000
   let tone_ma = icc_tone*1000
   echo "icc_idle_ma{$suffix} = $&idle_ma"
