@@ -134,6 +134,9 @@ def via1_at(x, y):
 
 
 # Unit devices, made once and repeated
+# The switch keeps eight 5 um fingers although each extracted finger costs
+# every bench a device. Extraction is capacitance only, so a wider finger's
+# gate resistance would look free in simulation and still cost tank Q.
 fine_mim = ly.create_cell("cmim", "SG13_dev", {"w": "9u", "l": "9u"})
 band_mim = ly.create_cell("cmim", "SG13_dev", {"w": "12.5u", "l": "12.5u"})
 switch = ly.create_cell("nmos", "SG13_dev", {"w": "40u", "l": "0.13u", "ng": 8})
