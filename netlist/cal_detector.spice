@@ -26,9 +26,9 @@ xrload vcc pre_out gnd rppd w=2u l=6u
 * PMOS pair at 1.08 V. Its 4.7 kohm with the 150 fF coupling MIM is a 0.7 ns
 * pole, so the base follows a step of the tone within a settle cycle. The
 * divider is rppd because four parallel rhigh legs of the same value cost
-* 3 mV/dB of slope in blk_detector. It draws 27 uA from vb_det, and
-* lna_bias feeds vb_det 120 uA so that its diode keeps the 93 uA that it had
-* with the first divider.
+* 3 mV/dB of slope in blk_detector. It draws 27 uA of the 100 uA that
+* lna_bias feeds vb_det, and the resistor over lna_bias's diode is sized for
+* the rest, so vb_det keeps the level that it had with the first divider.
 xccouple pre_out rect_base cap_cmim w=10u l=10u
 xrbase vb_det rect_base gnd rppd w=0.5u l=10.5u
 xrbase_down rect_base gnd gnd rppd w=0.5u l=67.5u
