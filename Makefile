@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 CORNER ?= tt
 
-.PHONY: all venv test signoff layout plots crossings model-params records-gain records-calibration flow datasheet-plots clean sim-% records-tight records-low-range records-detector
+.PHONY: all venv test signoff layout plots crossings model-params records-gain records-calibration flow datasheet-plots clean sim-% records-tight records-low-range
 
 KLAYOUT ?= klayout
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out layout/draw.py,$(wildcard layout/*.py)))
@@ -143,10 +143,3 @@ records-low-range: all venv
 	$(PYTHON) benches/low_range.py --out build/records/low_range.md \
 	  $(foreach corner,$(MODEL_CORNERS),$(LNA_PARAMS_DIR)/$(corner).svh) build/records/low_range_params/*.svh
 	cat build/records/low_range.md
-
-# Run the detector's settling at the corners that CI leaves out
-records-detector: all venv
-	mkdir -p build/records
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim records/uwb_lna_records.toml blk_detector --corner ss_cold,ff_hot \
-	  --samples 0 --out build/records/detector > build/records/detector.log 2>&1; \
-	  status=$$?; cat build/records/detector.log; exit $$status

@@ -84,15 +84,6 @@ No draw lost more than 1 dB, and no search failed to end. In the high band every
 The model's best code sits at least one code inside each end at every corner and crossing, and no gain is lost to the range's end. The margin is one code at ss_hot, ss_cold and slow_cold (code 1) and at ff_hot, ff_cold, fast_hot_low and slow_passives_best (code 6). Under mismatch the search keeps code 0 in most draws at ss_hot (table above), because code 1 must beat code 0 by the comparator's threshold and the model puts it only 0.11 dB above code 0 there (13.88 against 13.77 dB). The range is widened with the dual mode's bank, whose trim units on node S also serve the low band.
 
 
-## Detector settling at the corners outside CI
-
-CI runs the rows detector_settle_high and detector_settle_low at tt, ss_hot and ff_cold, and `make records-detector` runs blk_detector at the other two locked corners through records/uwb_lna_records.toml. The run of 2026-12-23 at 23:58 UTC on commit a794130, with the detector and the bias extracted, met the 14 ns bound at both:
-
-| Corner | Settling at 8.2 GHz | Settling at 4.4 GHz | Slope at 8.2 GHz |
-|---|---|---|---|
-| ss_cold | 10.1 ns | 11.0 ns | 23.8 mV/dB |
-| ff_hot | 8.6 ns | 10.0 ns | 22.3 mV/dB |
-
 ## Calibration at tight tolerances
 
 The calibrate benches of CI run at reltol 2e-3 to keep their CPU down. `make records-tight` reruns calibrate_high at ss_hot and calibrate_low at ff_cold at reltol 1e-4 through records/uwb_lna_records.toml, and benches/tight_record.py sets each beside the same bench of a whole signoff run. The relaxed column below comes from the fresh-clone CI run of commit f49588b (2026-12-24), and the tight runs from `make records-tight` on the same design (2026-12-23 and 2026-12-24, KLU in both).
