@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 CORNER ?= tt
 
-.PHONY: all venv test signoff layout plots crossings model-params records-gain records-calibration flow datasheet-plots clean sim-% records-tight records-low-range
+.PHONY: all venv test signoff layout plots crossings model-params records-gain records-calibration flow datasheet-plots clean sim-% records-tight records-low-range cpu-table
 
 KLAYOUT ?= klayout
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out layout/draw.py,$(wildcard layout/*.py)))
@@ -143,3 +143,9 @@ records-low-range: all venv
 	$(PYTHON) benches/low_range.py --out build/records/low_range.md \
 	  $(foreach corner,$(MODEL_CORNERS),$(LNA_PARAMS_DIR)/$(corner).svh) build/records/low_range_params/*.svh
 	cat build/records/low_range.md
+
+# Tabulate the CPU of every run of a signoff run, per bench and corner
+# CPU_BEFORE, an earlier run's folder, adds its totals in a last column.
+CPU_RUN ?= build/signoff/uwb_lna
+cpu-table: venv
+	$(PYTHON) benches/cpu_table.py $(CPU_RUN) $(if $(CPU_BEFORE),--before $(CPU_BEFORE))
