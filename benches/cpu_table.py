@@ -31,7 +31,8 @@ def run_cpu(log):
 
 
 def collect(folder):
-    """{group: {bench: [(corner, sample, cpu or None)]}} for every run.log below folder.
+    """{group: {bench: [(corner, sample, cpu or None)]}} for every run.log below
+    folder, and every command.log of a command bench.
 
     group is the first folder below the output folder (spec, or a fault's folder),
     and each run sits in GROUP/.../BENCH/CORNER or BENCH/CORNER_sample_N.
@@ -40,7 +41,8 @@ def collect(folder):
     if not folder.is_dir():
         raise TableError(f"{folder}: no such folder")
     runs = {}
-    for log in sorted(folder.rglob("run.log")):
+    logs = sorted(folder.rglob("run.log")) + sorted(folder.rglob("command.log"))
+    for log in logs:
         parts = log.relative_to(folder).parts
         if len(parts) < 4:
             continue
@@ -49,7 +51,7 @@ def collect(folder):
         corner, sample = (match.group("corner"), int(match.group("number"))) if match else (run, 0)
         runs.setdefault(group, {}).setdefault(bench, []).append((corner, sample, run_cpu(log)))
     if not runs:
-        raise TableError(f"{folder}: no run.log in any BENCH/CORNER folder")
+        raise TableError(f"{folder}: no run.log or command.log in any BENCH/CORNER folder")
     return runs
 
 
@@ -71,7 +73,7 @@ def bench_rows(benches):
             else:
                 nominal[corner] = cpu
         total = sum(nominal.values()) + sum(samples)
-        rows.append((bench, nominal, samples, total, missing))
+        rows.append((bench, nominal, samples, total, missing, bool(nominal or samples)))
     rows.sort(key=lambda row: -row[3])
     return rows
 
@@ -97,10 +99,10 @@ def table(folder, before=None):
     header = ["Bench", *corners, "Samples", "Total"] + (["Before"] if before is not None else [])
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     missing = []
-    for bench, nominal, samples, total, gaps in rows:
+    for bench, nominal, samples, total, gaps, printed in rows:
         cells = [bench] + [number(nominal[c]) if c in nominal else "" for c in corners]
         cells.append(f"{len(samples)}, {number(sum(samples) / len(samples))} mean" if samples else "")
-        cells.append(number(total))
+        cells.append(number(total) if printed else "none printed")
         if before is not None:
             cells.append(number(earlier[bench]) if bench in earlier else "")
         lines.append("| " + " | ".join(cells) + " |")
@@ -114,7 +116,8 @@ def table(folder, before=None):
     for group in sorted(set(runs) - {"spec"}):
         group_rows = bench_rows(runs[group])
         lines.append("")
-        lines.append(f"{group}: " + ", ".join(f"{row[0]} {number(row[3])} s" for row in group_rows)
+        lines.append(f"{group}: " + ", ".join(f"{row[0]} {number(row[3]) + ' s' if row[5] else 'none printed'}"
+                                             for row in group_rows)
                      + f", {number(sum(row[3] for row in group_rows))} s in all")
         missing += [f"{group}: {gap}" for row in group_rows for gap in row[4]]
     if missing:

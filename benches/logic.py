@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -92,6 +93,10 @@ def main(argv=None):
         print(f"failed case: {name}")
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
+
+    # CPU of this bench and of the simulators that it ran
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(item.ru_utime + item.ru_stime for item in usage):.1f}")
     return 0
 
 

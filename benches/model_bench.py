@@ -4,6 +4,7 @@
 import math
 import os
 import re
+import resource
 import shlex
 import subprocess
 import sys
@@ -279,6 +280,10 @@ def main():
             print(f"error_{band}_code{code}_db = {error[band][code]:.3f}")
     print(f"error_high_db = {worst(error['high']):.3f}")
     print(f"error_low_db = {worst(error['low']):.3f}")
+
+    # CPU of this bench and of the simulators that it ran
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(item.ru_utime + item.ru_stime for item in usage):.1f}")
 
 
 if __name__ == "__main__":

@@ -52,3 +52,6 @@ violations=$(sed -n 's/^[[:space:]]*"detailedroute__route__drc_errors": *\([0-9]
 cat "$work/slack_slow.txt" "$work/slack_fast.txt"
 echo "route_violations = $violations"
 echo "flow_seconds = $(( $(date +%s) - start ))"
+
+# CPU of this script and of the tools that it ran
+awk -v tick="$(getconf CLK_TCK)" '{printf "cpu_s = %.1f\n", ($14 + $15 + $16 + $17) / tick}' /proc/$$/stat

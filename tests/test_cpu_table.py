@@ -86,3 +86,13 @@ def test_empty_or_missing_folder_fails(tmp_path):
     write_run(tmp_path, "faults/one/spec/rf_high/tt", "cpu_s = 1\n")
     with pytest.raises(cpu_table.TableError, match="no spec folder"):
         cpu_table.table(tmp_path)
+
+
+def test_command_bench_without_cpu_is_named(tmp_path):
+    write_run(tmp_path, "spec/rf_high/tt", "cpu_s = 12\n")
+    folder = tmp_path / "spec/model/tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("error_high_db = 0.02\n")
+    text = cpu_table.table(tmp_path)
+    assert rows_of(text)["model"] == ["", "", "none printed"]
+    assert "(1): model/tt" in text
