@@ -15,6 +15,11 @@ vmeter vcc vcc_det 0
 iref vcc iref dc 100u
 xbias iref vb_in vcas vb_sink vb_det vcc 0 lna_bias
 
+* Start Newton near the bias loop's solution, as the calibrate runs do
+* With the bias of 14 fingers, the slow_passives_best crossing found no
+* operating point from the default start.
+.nodeset v(iref)=0.8 v(vb_sink)=0.8 v(xbias.dshift)=1.2
+
 * Tone envelope: off, -30 dBm swing, 1 dB and 3 dB lower, then back up
 * Each level holds 40 ns, about three times the 14 ns that settling may take,
 * so a slow settling still shows in full.
