@@ -235,7 +235,7 @@ The drawn cascode and bank, the model, the logic and its flow were read as netli
    * - 18. The iref pin sat at 1.39 V at ss_cold against vcc of 1.425 V, so a PMOS mirror on vcc, the usual reference source, had 35 mV to work in. The ideal source of the bench hid it.
      - serious
      - A PMOS follower between the pin and the beta helper's gate takes back the helper's VGS, so the pin sits within 0.15 V of VBE, 0.96 V at ss_cold. blk_bias feeds iref from a PMOS mirror of the kit. See ``doc/notes/lna_bias-iref-headroom.md``.
-     - Rows ``iref_headroom`` (0.47 V at ss_cold in the fresh-clone CI run of f49588b) and ``bias_startup``, and ``blk_bias`` at the four crossings (doc/crossings.md); ``signoff/lna_bias.toml`` row ``iref_pin_headroom`` on the block alone.
+     - Rows ``iref_headroom`` (0.53 V at ss_cold in the fresh-clone CI run of 7e6320f, with lna_bias of 14 MOS fingers) and ``bias_startup``, and ``blk_bias`` at the four crossings (doc/crossings.md); ``signoff/lna_bias.toml`` row ``iref_pin_headroom`` on the block alone.
    * - 19. The calibrate runs use reltol 2e-3, which moved the env step between two codes by up to 0.8 mV against reltol 1e-4, while the threshold budget had terms of 0.5 mV.
      - moderate
      - ``make records-tight`` reruns calibrate_high at ss_hot and calibrate_low at ff_cold at reltol 1e-4 beside the CI run's figures (doc/records.md). No budget term finer than the measured difference is claimed from a relaxed run.
@@ -266,5 +266,5 @@ The drawn cascode and bank, the model, the logic and its flow were read as netli
      - Pending row ``comparator_threshold_floor``; block rows at env 0.15 V when the two blocks are drawn.
    * - 26. With five more extracted blocks and the dual runs, CI passes 30 minutes.
      - serious
-     - A CPU budget for each bench before each step (doc/cpu.md), capacitance-only extraction, and the CPU of the rf, twotone, detector, comparator and calibrate runs printed in every run.
-     - doc/cpu.md: 11,817 s of bench time before and 15,059 s after the three blocks were drawn; with KLU and the detector's settling at three corners in CI, the fresh-clone CI run of f49588b took 1869 s. Pending row ``calibrate_run_time``.
+     - A CPU budget of 12,000 s for the whole CI run, printed by .ci/run, and the CPU of every bench printed in every run (doc/cpu.md); capacitance-only extraction; DC devices with the fewest fingers that their matching allows (lna_bias 14 instead of 46); benches no longer than their rows need (a calibrate run stops after busy falls, the comparator's samples run one env level, the detector holds each level 40 ns).
+     - Fresh-clone CI runs of 2026-12-24: 12,522 s of CPU and 1698 s on 5729932, 8,740 s and 1230 s on 7e6320f, with the detector's settling back at all five corners. doc/cpu.md gives the expected CPU of the calibration blocks drawn (about 9,250 s) and of the dual mode (about 11,400 s, and past the budget with its calibration runs). Pending row ``calibrate_run_time`` after three attempts.

@@ -1,8 +1,118 @@
 # CPU budget of CI
 
-CI runs `signoff run` on every configuration in signoff/, on 8 cores, and aims at 30 minutes. The calibrate runs are most of it, so each step that adds extracted blocks or benches writes its expected CPU here first and compares afterwards.
+CI runs `.ci/run` in a fresh clone on 8 cores. Its budget is CPU time: at most 12,000 s of user plus system time for everything that it runs, which leaves the 8 cores about 20% for runs that end alone inside the 30 minutes that CI aims at. Wall time on a shared machine moves by about 15%, so it does not steer the design. Each step that adds extracted blocks or benches writes its expected CPU here first and compares it with the next fresh-clone run.
 
-## Before the buffer, bias and detector were drawn
+## Measuring
+
+.ci/run prints the CPU of each of its steps (the package install, the build, `make test` and each `signoff run`) and, at its end, its wall time and its whole CPU time, both read from the kernel's count for its finished children. Every ngspice bench prints cpu_s, the CPU time of its own ngspice process (benches/cpu_time.sh), and the model, logic and flow benches print the CPU of their own process and the tools that it ran. `make cpu-table CPU_RUN=FOLDER CPU_BEFORE=FOLDER` tabulates every run of a signoff output folder by bench and corner (benches/cpu_table.py), with an earlier run's totals in a last column. The difference between a configuration's CPU in .ci/run and its benches' sum is extraction, DRC and LVS, the post scripts and signoff itself.
+
+## Few fingers and shorter benches
+
+The two fresh-clone runs of .ci/run below were made on 2026-12-24 with HOME unset and shared/ beside the clone, each alone on the machine. Before is commit 5729932 (04:07 to 04:35 UTC), with this step's .ci/run put in its place so that it prints its CPU. After is commit 7e6320f (04:39 to 05:00 UTC). Both ended in SIGNOFF PASS for every configuration, and uwb_lna met 37 of 37 rows and caught 3 of 3 planted faults in both.
+
+| Step of .ci/run | CPU before | CPU after |
+|---|---|---|
+| Package install, build and `make test` | 33 | 38 |
+| cal_detector, lna_bias, lna_buffer, lna_capbank and lna_cascode configurations | 143 | 178 |
+| uwb_lna configuration | 12,346 | 8,524 |
+| Whole run, CPU | 12,522 | 8,740 |
+| Whole run, wall time | 1698 | 1230 |
+| uwb_lna's spec check, wall time | 1545 | 1050 |
+
+The table gives the CPU of every run of the uwb_lna configuration after this step, with the total of each bench before it. Five benches printed no CPU before this step, so the whole before total of 11,080 s leaves them out.
+
+| Bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | Samples | Total | Before |
+|---|---|---|---|---|---|---|---|---|
+| calibrate_high | 310 | 299 | 436 | 292 | 412 | 5, 366 mean | 3580 | 4586 |
+| calibrate_low | 181 | 169 | 270 | 197 | 263 | 5, 198 mean | 2067 | 2978 |
+| twotone | 148 | 92 | 104 | 152 | 150 |  | 646 | 667 |
+| blk_detector | 80 | 87 | 101 | 82 | 90 |  | 441 | 1200 |
+| blk_comparator | 67 | 59 | 62 | 65 | 68 |  | 322 | 1445 |
+| blk_bias_step | 58 | 56 | 53 | 56 | 58 |  | 280 | none printed |
+| blk_comparator_spread |  |  |  |  |  | 16, 17 mean | 272 | not run |
+| blk_cosim | 37 | 32 | 32 | 32 | 35 |  | 168 | none printed |
+| model | 21 | 26 | 49 | 28 | 19 |  | 143 | none printed |
+| rf_low | 18 | 20 | 19 | 31 | 21 |  | 109 | 130 |
+| flow | 96 |  |  |  |  |  | 96 | none printed |
+| blk_sample_hold | 14 | 14 | 17 | 16 | 16 |  | 77 | none printed |
+| rf_high | 11 | 10 | 11 | 22 | 12 |  | 65 | 75 |
+| blk_bias | 1 | 1 | 1 | 1 | 1 |  | 4 | none printed |
+| logic | 2 |  |  |  |  |  | 2 | none printed |
+| All benches |  |  |  |  |  |  | 8273 | 11080 |
+
+faults: model 140 s, rf_high 69 s, logic 2 s, 210 s in all
+
+Four changes made the difference:
+
+- lna_bias is drawn with 14 MOS fingers instead of 46. Its DC devices have wide fingers (the follower four of 20 um, the level shifter four of 10 um, since 20 um fingers raised the shifter's threshold by about 40 mV, see doc/notes/lna_bias-finger-width.md), and the PMOS mirror is a 1:1 row of dummy, A, B, B, A, dummy. The bank's RF switches keep their 5 um fingers, because extraction is capacitance only, so a wider finger's gate resistance would look free in simulation and cost tank Q in silicon. blk_bias_step took 49 to 53 s against 84 to 93 s at each corner in `signoff sim` runs of 2026-12-24 with other runs sharing the cores, and 53 to 58 s in the after run.
+- A calibrate run stops 15 ns (high band) or 25 ns (low band) after busy falls, which holds the two windows of 41 tone periods in which the calibrated gain is read, instead of running to 490 ns. A search that never ends still runs to 490 ns, where calibrate_post.py refuses it.
+- The comparator's 16 mismatch samples run blk_comparator_spread, which covers the 0.15 V level of blk_comparator alone (1.12 us instead of 4.42 us). blk_comparator keeps the four levels at the five corners.
+- blk_detector holds each tone level for 40 ns instead of 100 ns, about three times the 14 ns that settling may take, and steps the 4.4 GHz tone at 7.5 ps rather than 4 ps, the same number of points a tone period as 4 ps at 8.2 GHz. At a third of its cost, the settling rows run at all five corners in CI again, and `make records-detector` is gone.
+
+## Shortened benches against their earlier decks
+
+Each shortened bench was run beside its earlier deck on the same design (lna_bias still of 46 fingers) with `signoff sim` on 2026-12-24, with other runs sharing the cores. The calibrate benches were compared at tt and at ff_cold, where their error rows are tightest, and blk_detector at tt and at ss_hot, where settling is slowest. The calibration figures that the rows read are the same to 0.001 dB, since the shorter run is the same transient up to its stop. The power differs by up to 0.04 mW because it is averaged over the last window, which now lies earlier.
+
+| calibrate_high | tt before | tt after | ff_cold before | ff_cold after |
+|---|---|---|---|---|
+| CPU (s) | 414.6 | 362.2 | 546.2 | 437.6 |
+| Simulated time (ns) | 490 | 390.4 | 490 | 370.4 |
+| Time points | 82,387 | 65,661 | 82,383 | 62,291 |
+| Calibrated and best code | 2, 2 | 2, 2 | 2, 3 | 2, 3 |
+| gain_db | 17.6318 | 17.6326 | 18.7675 | 18.7680 |
+| error_db | 0 | 0 | 0.24612 | 0.24612 |
+| power_mw | 16.571 | 16.565 | 17.378 | 17.377 |
+
+| calibrate_low | tt before | tt after | ff_cold before | ff_cold after |
+|---|---|---|---|---|
+| CPU (s) | 252.1 | 195.1 | 347.1 | 252.2 |
+| Simulated time (ns) | 490 | 360.4 | 490 | 360.4 |
+| Time points | 49,652 | 36,544 | 49,646 | 36,534 |
+| Calibrated and best code | 4, 3 | 4, 3 | 4, 6 | 4, 6 |
+| gain_db | 17.3770 | 17.3769 | 19.3680 | 19.3680 |
+| error_db | 0.05097 | 0.05097 | 0.20941 | 0.20941 |
+| power_mw | 16.688 | 16.698 | 17.578 | 17.614 |
+
+| blk_detector | tt before | tt after | ss_hot before | ss_hot after |
+|---|---|---|---|---|
+| CPU (s) | 350.3 | 126.4 | 348.7 | 118.8 |
+| settle_ns (8.2 GHz) | 8.822 | 8.834 | 11.890 | 11.910 |
+| settle_ns_low (4.4 GHz) | 9.790 | 9.792 | 12.526 | 12.542 |
+| slope_mv_per_db | 25.46 | 25.53 | 21.05 | 21.12 |
+| slope_mv_per_db_low | 27.33 | 27.46 | 22.87 | 22.96 |
+| env_tone_v | 0.35849 | 0.35856 | 0.33395 | 0.33401 |
+
+Settling moves by at most 0.02 ns, five steps of 4 ps. The slope rises by about 0.3%, because each level is now averaged 30 to 38 ns after its step rather than 90 to 98 ns, on a tail that is still settling below 1 mV.
+
+The 16 mismatch samples of blk_comparator_spread at tt gave every sample's threshold at env 0.15 V to the printed digit of the four-level bench (2.9999 mV at sample 1, 4.4070 mV at sample 16), and the same sigma of 0.6406 mV, in 265 s against 1084 s.
+
+## Cost of a device
+
+In calibrate_high at tt the analysis spends about 87% of its time evaluating devices, at about 2.9 Newton iterations a time point. The after run took 310 s for 65,661 time points, or about 1.4 ms an iteration for roughly 300 nonlinear devices (the bank's 152 MOS fingers, about 60 other MOS devices and the standard cells of the pin buffers, and 31 npn13G2 with self-heating), about 4.7 us a device. Redrawing lna_bias removed 32 fingers and took 52 s off calibrate_high at tt (362 s with the old bias against 310 s in CI, both on a loaded machine) and 14 s off calibrate_low at tt (195 s against 181 s). So one extracted finger costs a calibrate run about 0.4 to 1.6 s, and about 1 s in a high-band run is the figure used below.
+
+calibrate_high stays over the 4 CPU minutes of the plan at every corner (292 to 436 s in the after run), and calibrate_low at the cold corners (263 and 270 s, against 169 to 197 s elsewhere). The run needs about 65,000 time points in the high band, because the tone must be stepped at 6 ps or less to hold the trapezoidal rule's frequency warping under 1%, and the search lasts 350 to 370 ns. With about 300 devices at 4.7 us and 2.9 iterations a point, that is about 270 s of device evaluation at tt before anything else. Below 240 s would need fewer devices than the bank's RF switches alone allow, or a shorter search, so the pending row calibrate_run_time keeps this third attempt with its figures.
+
+## Expected CPU of the steps still to come
+
+These are estimates at about 1 s a finger in a high-band calibrate run, 0.6 s in a low-band run, and the after run's bench costs, to be compared with the next fresh-clone run.
+
+| Step | What it adds | Expected CPU |
+|---|---|---|
+| Drawn cal_comparator | The input pair as two fingers a side, common-centroid, between two dummies (6 fingers instead of 40), the tail and the input switches as one or two fingers, and the rest single fingers as now: about 48 extracted fingers, against 42 instances simulated today | +6 devices in every calibrate, detector and comparator run |
+| Drawn cal_sample_hold | The sampling switch as two 15 um fingers and each dummy as one finger of half its width, side by side: 6 fingers against 5 instances today | +1 device in the same runs |
+| Both, in the benches | 20 calibrate runs at about 7 s, blk_detector and the comparator benches about 10% more, the extracted coupling of the two blocks about 2% of the runs that hold them | about +300 s |
+| Both, their own configurations | DRC, LVS and one row at tt, ss_hot and ff_cold each, as the drawn blocks' configurations take today (16 to 92 s) | about +200 s |
+| After the calibration blocks are drawn | | about 9,250 s |
+| Dual mode's bank | The GN units at twice the band unit's width (+16 fingers), a bypass switch of about 160 um (+32), a switch for R_Q (+8), two binary notch trim units on node S (+24), and single-finger gate drivers for the new groups (+12): about 92 more fingers on the bank's 152 | about +30% in every calibrate run (+1,700 s), twotone and model about +20% (+160 s) |
+| rf_dual and its planted fault | AC, S-parameters and .noise over the codes within 1 dB at the five corners, about twice rf_high, and the fault rerunning its row at every corner | about +250 s |
+| After the dual mode's first part | | about 11,400 s |
+| Dual calibration runs at tt, ss_hot and ff_cold | Three runs of the whole IP with the larger bank, about 450 s each | about +1,350 s, past the budget |
+
+The dual calibration runs will therefore need CPU found first, for example the dual hardware's RF switches drawn with no more fingers than their resistance needs, and the dual calibration run kept to the three corners of the plan. Rules for the blocks still to draw: every DC device (the comparator's pair, tail and clock inverters, the sample-and-hold's inverter and switch, the dual mode's gate drivers) gets the fewest fingers that its matching and the PCell allow, and the bank's RF switches keep fingers short enough for their gate resistance.
+
+## Earlier steps
+
+### Before the buffer, bias and detector were drawn
 
 The table gives the seconds of one run of each bench of `signoff run signoff/uwb_lna.toml`, run whole on commit 6008e63 (lna_cascode and lna_capbank extracted, the other blocks schematic) in a fresh clone on 2026-12-23, 21:10 to 21:38 UTC, with other work sharing the 8 cores. The calibrate runs print their own CPU time (cpu_s). The other benches print none, so their figure is the wall time of the run folder, from its first file to its last, which is an upper bound on their CPU time on a loaded machine.
 
@@ -25,11 +135,11 @@ The table gives the seconds of one run of each bench of `signoff run signoff/uwb
 
 The spec check took 1619 s of wall time and the three planted faults 59 s. The last fresh-clone CI run before this step (commit 38643f9) took 1488 s in all.
 
-## Expected after the buffer, bias and detector are drawn
+### Expected after the buffer, bias and detector are drawn
 
 The three blocks add about 300 fF of extracted wiring capacitance on a few dozen nets, against the bank's hundreds of devices, whose extraction added 30 to 50% to the calibrate runs. The expectation is therefore about 10% more for the calibrate runs (about 700 s of CPU over the twenty), 10% more for blk_detector and twotone, about 10 s for blk_bias, which the new rows iref_headroom and bias_startup bring into the run, and under a minute each for the three new block configurations. That is about 12,800 s of CPU and about 1650 s for the whole CI run, under the 30 minutes.
 
-## After the buffer, bias and detector were drawn
+### After the buffer, bias and detector were drawn
 
 The whole `signoff run signoff/uwb_lna.toml` of commit 4ac4580 (2026-12-23, 22:23 to 22:56 UTC, the machine otherwise nearly idle) took 1906 s for the spec check and 64 s for the faults, 1970 s in all. The rf, twotone, detector and comparator benches now print their CPU time too; the others are still wall time. Mismatch sample 1 of both calibrate benches found no operating point in that run (doc/notes/calibrate-operating-point.md), so those two runs stopped after about 10 s and are left out of the sample means.
 

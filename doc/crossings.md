@@ -13,7 +13,7 @@ slow_cold has the same settings as the locked corner ss_cold and is kept here so
 
 ## RF and bias blocks
 
-These figures come from `make crossings` on 2026-12-23 (23:40 to 23:55 UTC) on commit f93fb56, with lna_cascode, lna_capbank, lna_buffer, lna_bias and cal_detector simulated from their extracted layouts. The fine LSB row comes from the earlier run, since the bank has not changed and capbank_lsb is not a crossing bench.
+These figures come from `make crossings` on 2026-12-24 (05:03 to 05:07 UTC) on commit 7e6320f, with lna_cascode, lna_capbank, lna_buffer, lna_bias (14 MOS fingers) and cal_detector simulated from their extracted layouts. blk_detector found no operating point at slow_passives_best in that run (doc/notes/lna_bias-crossing-operating-point.md), so its figures there come from a rerun of that bench alone with the bias loop seeded, on the next commit. The fine LSB row comes from an earlier run, since the bank has not changed and capbank_lsb is not a crossing bench.
 
 | Figure | slow_cold | fast_hot_low | slow_passives_best | fast_passives_worst | Bound |
 |---|---|---|---|---|---|
@@ -21,22 +21,22 @@ These figures come from `make crossings` on 2026-12-23 (23:40 to 23:55 UTC) on c
 | Q1 VCE (blk_cascode) | 0.41 V | 0.59 V | 0.55 V | 0.58 V | at least 0.35 V |
 | Buffer sink VCE (blk_buffer) | 0.54 V | 0.71 V | 0.68 V | 0.71 V | at least 0.25 V |
 | Buffer gain into 50 ohm, 8.2 GHz (blk_buffer) | 0.86 | 0.83 | 0.81 | 0.88 | |
-| iref pin, fed from a PMOS mirror, and vcc minus the pin (blk_bias) | 0.96, 0.47 V | 0.59, 0.83 V | 0.67, 0.75 V | 0.84, 0.73 V | at least 0.25 V below vcc |
-| Bias start-up after iref (blk_bias) | 63 ns | 9 ns | 19 ns | 43 ns | at most 250 ns |
-| vb_sink overshoot (blk_bias_step) | 6.2% | 0% | 0% | 7.6% | at most 20% |
+| iref pin, fed from a PMOS mirror, and vcc minus the pin (blk_bias) | 0.90, 0.53 V | 0.54, 0.88 V | 0.62, 0.80 V | 0.80, 0.78 V | at least 0.25 V below vcc |
+| Bias start-up after iref (blk_bias) | 55 ns | 9 ns | 17 ns | 38 ns | at most 250 ns |
+| vb_sink overshoot (blk_bias_step) | 5.3% | 0% | 0% | 7.1% | at most 20% |
 | Fine LSB at 8.2 GHz (blk_capbank) | 112 fF | 90 fF | 89 fF | 115 fF | |
 | Low band f0, code 7 to code 0 (blk_capbank) | 4.00 to 4.66 GHz | 4.42 to 5.12 GHz | 4.43 to 5.12 GHz | 3.99 to 4.64 GHz | covers 4.4 GHz |
 | Spread at the tone, high and low band (blk_capbank) | 8.6, 2.0 dB | 4.8, 2.0 dB | 4.9, 1.9 dB | 8.6, 2.4 dB | at least 3, 0.8 dB |
-| Detector slope at 8.2 GHz (blk_detector) | 23.8 mV/dB | 21.9 mV/dB | 18.4 mV/dB | 26.3 mV/dB | at least 15 mV/dB |
+| Detector slope at 8.2 GHz (blk_detector) | 23.9 mV/dB | 22.0 mV/dB | 18.4 mV/dB | 26.2 mV/dB | at least 15 mV/dB |
 
-No RF or bias block stopped working at a crossing, and every bound held. The iref pin keeps at least 0.47 V below vcc with a PMOS mirror feeding it. The closest case is the low band with the capacitors at their best case and the temperature at 125 C (fast_hot_low and slow_passives_best): code 7 tunes the tank to only 4.42 GHz in blk_capbank, with the bench's 86 fF stand-in for the fixed tank loads. With the loads that the model measures (about 133 fF), the gain model puts the best code at 6 there, one code inside the range (doc/records.md).
+No RF or bias block stopped working at a crossing, and every bound held. The iref pin keeps at least 0.53 V below vcc with a PMOS mirror feeding it. The closest case is the low band with the capacitors at their best case and the temperature at 125 C (fast_hot_low and slow_passives_best): code 7 tunes the tank to only 4.42 GHz in blk_capbank, with the bench's 86 fF stand-in for the fixed tank loads. With the loads that the model measures (about 133 fF), the gain model puts the best code at 6 there, one code inside the range (doc/records.md).
 
 ## Calibration blocks
 
 | Figure | slow_cold | fast_hot_low | slow_passives_best | fast_passives_worst | Bound |
 |---|---|---|---|---|---|
-| Detector settling at the comparator's gate, 8.2 and 4.4 GHz (blk_detector) | 10.1, 11.0 ns | 8.5, 9.6 ns | 9.0, 10.0 ns | 9.1, 10.0 ns | at most 14 ns |
-| env with the tone, 8.2 GHz (blk_detector) | 0.36 V | 0.32 V | 0.25 V | 0.47 V | 0.15 to 0.50 V |
+| Detector settling at the comparator's gate, 8.2 and 4.4 GHz (blk_detector) | 10.1, 10.9 ns | 8.5, 9.5 ns | 9.0, 10.0 ns | 9.1, 9.9 ns | at most 14 ns |
+| env with the tone, 8.2 GHz (blk_detector) | 0.36 V | 0.31 V | 0.25 V | 0.48 V | 0.15 to 0.50 V |
 | Comparator threshold at env 0.15 and 0.50 V (blk_comparator) | 4.43, 4.59 mV | 2.63, 3.20 mV | 3.30, 3.76 mV | 4.71, 5.09 mV | 3 to 6 mV |
 | Comparator decision time, slowest level (blk_comparator) | 7.7 ns | 3.6 ns | 5.0 ns | 3.6 ns | under 10 ns |
 | env levels without a win (row comparator_levels) | 0 | 0 | 0 | 0 | 0 |

@@ -17,7 +17,7 @@ The calibration loop hangs on the tank. A preamp and emitter-follower rectifier 
 | vcc | supply | 1.5 V +-5% | RF supply |
 | vdd_logic | supply | 1.2 V +-10% | logic, switch gates, sample-and-hold, comparator |
 | gnd | supply | 0 V | the one ground, also the substrate |
-| iref | input | 100 uA into the pin from a PMOS mirror on vcc; the pin sits at 0.78 V at tt and 0.96 V at ss_cold, at least 0.46 V below vcc | reference current; the pin carries a 10 pF snubber |
+| iref | input | 100 uA into the pin from a PMOS mirror on vcc; the pin sits at 0.73 V at tt and 0.90 V at ss_cold, at least 0.52 V below vcc | reference current; the pin carries a 10 pF snubber |
 | band | input | vdd_logic CMOS, asynchronous | 0 selects the low band, 1 the high band |
 | clk | input | vdd_logic CMOS, 100 MHz | search clock |
 | rst_n | input | vdd_logic CMOS | asynchronous assert, synchronous release |
@@ -47,7 +47,7 @@ After a change of `band`, the search starts again from step 2: busy rises, the b
 
 ## Results
 
-Every figure below comes from the fresh-clone run of `.ci/run` on commit f49588b (2026-12-24, 00:01 to 00:33 UTC, 1869 s on 8 cores), in which every configuration in signoff/ ended in SIGNOFF PASS. The slack rows come from the same run; the flow's figures did not change from the earlier runs. The Source column says what was simulated:
+Every figure below comes from the fresh-clone run of `.ci/run` on commit 7e6320f (2026-12-24, 04:39 to 05:00 UTC, 1230 s on 8 cores), in which every configuration in signoff/ ended in SIGNOFF PASS. The slack rows come from the same run; the flow's figures did not change from the earlier runs. The Source column says what was simulated:
 
 - *Extracted*: the whole signal path on transistors, with lna_cascode, lna_capbank, lna_buffer, lna_bias and cal_detector simulated from their extracted layouts (capacitance only). The coils are the project's lumped models.
 - *Extracted, calibration schematic*: the whole IP on transistors, with the five drawn blocks extracted and cal_sample_hold and cal_comparator as schematics with estimated wire loads. signoff labels these rows "met on the schematic".
@@ -61,25 +61,25 @@ The corners are tt (1.5 V, 1.2 V, 27 C), ss_hot and ss_cold (1.425 V, 1.08 V, 12
 
 | Parameter | Condition | Typical (tt) | Worst | Worst corner | Limit | Source |
 |---|---|---|---|---|---|---|
-| S21 | 8.2 GHz, every code within 1 dB of the best | 16.66 dB | 14.95 dB | ss_hot | at least 12 dB | extracted |
-| S21 | 4.4 GHz, every code within 1 dB of the best | 16.64 dB | 13.04 dB | ss_hot | at least 10 dB | extracted |
-| NF, highest in band | 6 to 10.4 GHz | 2.13 dB | 3.70 dB | ss_hot | at most 5 dB | extracted |
+| S21 | 8.2 GHz, every code within 1 dB of the best | 16.67 dB | 14.95 dB | ss_hot | at least 12 dB | extracted |
+| S21 | 4.4 GHz, every code within 1 dB of the best | 16.65 dB | 13.05 dB | ss_hot | at least 10 dB | extracted |
+| NF, highest in band | 6 to 10.4 GHz | 2.13 dB | 3.69 dB | ss_hot | at most 5 dB | extracted |
 | NF, highest in band | 3.25 to 5.6 GHz | 2.32 dB | 3.73 dB | ss_hot | at most 5 dB | extracted |
 | NF | 8.2 GHz | 1.38 dB | | tt only | at most 3.5 dB (stretch) | extracted |
-| S11, highest in band | 6 to 10.4 GHz | -11.38 dB | -9.31 dB | ff_hot | at most -6 dB | extracted |
-| S11, highest in band | 3.25 to 5.6 GHz | -10.39 dB | -8.97 dB | ff_hot | at most -6 dB | extracted |
-| Stability factor mu, lowest | 0.1 to 20 GHz, both bands | 1.015 | 1.010 (at 0.1 GHz) | ff_cold | at least 1 | extracted |
-| IIP3 | 8.15 and 8.25 GHz, -30 dBm each | -7.48 dBm | -9.98 dBm | ff_cold | at least -15 dBm | extracted |
+| S11, highest in band | 6 to 10.4 GHz | -11.39 dB | -9.32 dB | ff_hot | at most -6 dB | extracted |
+| S11, highest in band | 3.25 to 5.6 GHz | -10.39 dB | -8.98 dB | ff_hot | at most -6 dB | extracted |
+| Stability factor mu, lowest | 0.1 to 20 GHz, both bands | 1.015 | 1.0095 (at 0.1 GHz) | ff_cold | at least 1 | extracted |
+| IIP3 | 8.15 and 8.25 GHz, -30 dBm each | -7.47 dBm | -9.95 dBm | ff_cold | at least -15 dBm | extracted |
 | Total power | both supplies, calibrated | 16.57 mW | | tt only | at most 24 mW | extracted, calibration schematic |
 
 ### Calibration
 
 | Parameter | Condition | Typical (tt) | Worst | Worst corner | Limit | Source |
 |---|---|---|---|---|---|---|
-| Gain after calibration | whole IP, 8.2 GHz tone | 17.63 dB | 15.04 dB | ss_hot | at least 12 dB | extracted, calibration schematic |
+| Gain after calibration | whole IP, 8.2 GHz tone | 17.64 dB | 15.06 dB | ss_hot | at least 12 dB | extracted, calibration schematic |
 | Calibration error | best code's gain less the kept code's, 8.2 GHz | 0 dB | 0.25 dB | ff_cold | at most 1 dB | extracted, calibration schematic |
 | Calibration error | 4.4 GHz | 0.05 dB | 0.21 dB | ff_cold | at most 1 dB | extracted, calibration schematic |
-| Calibration error under mismatch | 5 seeds at tt, 8.2 GHz and 4.4 GHz | 0 dB and 0.04 to 0.06 dB | 0 dB and 0.063 dB | tt sample 1 | at most 1 dB | extracted, calibration schematic |
+| Calibration error under mismatch | 5 seeds at tt, 8.2 GHz and 4.4 GHz | 0 dB and 0.04 to 0.06 dB | 0 dB and 0.064 dB | tt sample 2 | at most 1 dB | extracted, calibration schematic |
 | Calibration error at reltol 1e-4 | 8.2 GHz at ss_hot, 4.4 GHz at ff_cold | | 0 dB and 0.27 dB | | at most 1 dB | extracted, calibration schematic (doc/records.md) |
 | Gain spread over the eight codes | 8.2 GHz and 4.4 GHz tone | 6.88 dB and 0.98 dB | | tt | | extracted, calibration schematic |
 | Search time | tone_ready rising to busy falling, 8.2 and 4.4 GHz | 370 and 330 ns | | | at most 41 cycles of the search, plus the synchroniser | extracted, calibration schematic |
@@ -101,23 +101,23 @@ The corners are tt (1.5 V, 1.2 V, 27 C), ss_hot and ss_cold (1.425 V, 1.08 V, 12
 
 | Parameter | Condition | Worst | Worst corner | Limit | Source |
 |---|---|---|---|---|---|
-| iref pin below vcc | 100 uA from a PMOS mirror on vcc | 0.47 V | ss_cold | at least 0.25 V | extracted |
-| Bias start-up | iref at full value to vb_sink and the cascode current within 1% | 63 ns | ss_cold | at most 250 ns | extracted |
-| Reference loop overshoot | 10 uA step of iref, 2 fF, 1 pF and 10 pF at the pin | 6.2% | ss_cold | at most 20% | extracted |
-| Detector settling to 1 mV at the comparator's gate | 1 dB or 3 dB step of the 8.2 and 4.4 GHz tone; tt, ss_hot and ff_cold in CI, ss_cold and ff_hot in doc/records.md | 11.9 and 12.5 ns | ss_hot | at most 14 ns | extracted detector and bias, comparator and sample-and-hold schematic |
+| iref pin below vcc | 100 uA from a PMOS mirror on vcc | 0.53 V | ss_cold | at least 0.25 V | extracted |
+| Bias start-up | iref at full value to vb_sink and the cascode current within 1% | 55 ns | ss_cold | at most 250 ns | extracted |
+| Reference loop overshoot | 10 uA step of iref, 2 fF, 1 pF and 10 pF at the pin | 5.3% | ss_cold | at most 20% | extracted |
+| Detector settling to 1 mV at the comparator's gate | 1 dB or 3 dB step of the 8.2 and 4.4 GHz tone | 11.8 and 12.3 ns | ss_hot | at most 14 ns | extracted detector and bias, comparator and sample-and-hold schematic |
 | Comparator threshold sigma | env 0.15 V, 16 seeds at tt | 0.64 mV | tt | at most 0.666 mV | schematic |
 | Hold error | pedestal and droop over 210 ns, env 0.15 to 0.50 V | 0.43 mV | ss_cold | at most 0.5 mV | schematic |
 | env levels without a win | 0.15 to 0.50 V | 0 | | 0 | schematic |
 
 ### Voltages on the thin-oxide devices
 
-signoff does not check the voltage across a device, so the two-tone and calibrate benches print the largest gate-source, gate-drain and drain-source voltage of every sg13_lv device that reaches vcc or the tank swing, and the rows lv_voltage_twotone, lv_voltage_cal_high and lv_voltage_cal_low hold the largest of them to 1.65 V at every corner. The kit's process specification (SG13G2 Process Specification, sections 2.1 NMOS and 2.2 PMOS) allows a gate-source voltage up to 1.65 V at 125 C on its 1.2 V devices, whose drain-source breakdown is at least 2.0 V. The bank's bit 0 switch stands for every off unit switch: its drain sits at vdd_logic through the drain resistor, and the tank swing reaches it through the unit MIM. The table gives ff_cold (vcc 1.575 V, vdd_logic 1.32 V), the worst corner of every row, from the CI run named above; the whole signoff run of commit 4ac4580 printed the same figures.
+signoff does not check the voltage across a device, so the two-tone and calibrate benches print the largest gate-source, gate-drain and drain-source voltage of every sg13_lv device that reaches vcc or the tank swing, and the rows lv_voltage_twotone, lv_voltage_cal_high and lv_voltage_cal_low hold the largest of them to 1.65 V at every corner. The kit's process specification (SG13G2 Process Specification, sections 2.1 NMOS and 2.2 PMOS) allows a gate-source voltage up to 1.65 V at 125 C on its 1.2 V devices, whose drain-source breakdown is at least 2.0 V. The bank's bit 0 switch stands for every off unit switch: its drain sits at vdd_logic through the drain resistor, and the tank swing reaches it through the unit MIM. The table gives ff_cold (vcc 1.575 V, vdd_logic 1.32 V), the worst corner of every row, from the CI run named above.
 
 | Device | Run | Gate-source | Gate-drain | Drain-source |
 |---|---|---|---|---|
-| Bias PMOS mirror (xmp1, xmp2) | two-tone | 0.75 V | 0.28 V | 0.52 V |
-| Bias PMOS level shifter (xmps) | two-tone | 0.40 V | 0.84 V | 1.24 V |
-| Bias NMOS beta helper (xmh) | two-tone | 0.39 V | 0.34 V | 0.73 V |
+| Bias PMOS mirror (xmp1, xmp2) | two-tone | 0.77 V | 0.30 V | 0.52 V |
+| Bias PMOS level shifter (xmps) | two-tone | 0.41 V | 0.79 V | 1.20 V |
+| Bias NMOS beta helper (xmh) | two-tone | 0.35 V | 0.38 V | 0.73 V |
 | Bank switch, bit 0 | two-tone | 1.33 V | 1.42 V | 1.48 V |
 | Bank switch, bit 0 | calibration, high band | 1.34 V | 1.37 V | 1.40 V |
 | Bank switch, bit 0 | calibration, low band | 1.34 V | 1.37 V | 1.41 V |
@@ -157,7 +157,7 @@ The model's gain against frequency for every code and corner is in doc/records.m
 - cal_sample_hold and cal_comparator are not drawn yet. Every RF row is met on the extracted layouts of the other five blocks, but the whole-circuit calibration rows include the two schematics and are reported as met on the schematic.
 - The low band's best code sits only one code inside its range at the slow and fast corners (doc/records.md), and the search keeps code 0 in most mismatch draws at ss_hot.
 - The designed comparator threshold falls to 2.84 mV at ff_hot with env at 0.15 V, below the 3 mV floor of the design's threshold budget. With the 3-sigma spread and the hold error the effective threshold can reach about -0.2 mV there. The calibration rows still hold at that corner, and the 1000-draw record shows no loss over 1 dB.
-- A calibrate run of the whole IP takes 225 to 583 s of CPU in ngspice with KLU (CI run named above), depending on the band, the corner and the load of the machine, against the design's cap of 240 s.
+- A calibrate run of the whole IP takes 169 to 436 s of CPU in ngspice with KLU (CI run named above), depending on the band and the corner, against the design's cap of 240 s. Each run stops 15 ns (high band) or 25 ns (low band) after busy falls, so the calibrated gain is read in the two windows of 41 tone periods just before that (doc/cpu.md).
 - The calibrate runs use relaxed tolerances (reltol 2e-3). Against reltol 1e-4 they misread a code's env by up to 4 mV, and at ss_hot the relaxed run keeps code 1 (0.15 dB below the best) where the tight run keeps code 2 (doc/records.md).
 - NF is from .noise, which ngspice computes for the linearised circuit. The noise of the switching calibration blocks is not included, and they are idle once calibration has ended.
 - The model holds the transconductance and the buffer gain at their band-centre values, so its gain away from 8.2 and 4.4 GHz shows the tank's shape only.
