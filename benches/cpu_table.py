@@ -93,7 +93,7 @@ def table(folder, before=None):
         old = collect(before)
         if "spec" not in old:
             raise TableError(f"{before}: no spec folder, so no run of the rows")
-        earlier = {row[0]: row[3] for row in bench_rows(old["spec"])}
+        earlier = {row[0]: number(row[3]) if row[5] else "none printed" for row in bench_rows(old["spec"])}
     corners = corner_order({corner for row in rows for corner in row[1]})
 
     header = ["Bench", *corners, "Samples", "Total"] + (["Before"] if before is not None else [])
@@ -104,13 +104,13 @@ def table(folder, before=None):
         cells.append(f"{len(samples)}, {number(sum(samples) / len(samples))} mean" if samples else "")
         cells.append(number(total) if printed else "none printed")
         if before is not None:
-            cells.append(number(earlier[bench]) if bench in earlier else "")
+            cells.append(earlier.get(bench, "not run"))
         lines.append("| " + " | ".join(cells) + " |")
         missing += gaps
     grand = sum(row[3] for row in rows)
     last = ["All benches"] + [""] * (len(corners) + 1) + [number(grand)]
     if before is not None:
-        last.append(number(sum(earlier.values())))
+        last.append(number(sum(row[3] for row in bench_rows(old["spec"]))))
     lines.append("| " + " | ".join(last) + " |")
 
     for group in sorted(set(runs) - {"spec"}):

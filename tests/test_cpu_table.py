@@ -96,3 +96,16 @@ def test_command_bench_without_cpu_is_named(tmp_path):
     text = cpu_table.table(tmp_path)
     assert rows_of(text)["model"] == ["", "", "none printed"]
     assert "(1): model/tt" in text
+
+
+def test_before_column_names_benches_that_printed_nothing(tmp_path):
+    now, before = tmp_path / "now", tmp_path / "before"
+    write_run(now, "spec/blk_bias/tt", "cpu_s = 2\n")
+    write_run(now, "spec/rf_high/tt", "cpu_s = 8\n")
+    write_run(before, "spec/blk_bias/tt", "vb_sink_v = 0.8\n")
+    write_run(before, "spec/rf_high/tt", "cpu_s = 16\n")
+    write_run(now, "spec/blk_new/tt", "cpu_s = 0\n")
+    rows = rows_of(cpu_table.table(now, before))
+    assert rows["blk_bias"][-1] == "none printed"
+    assert rows["blk_new"][-1] == "not run"
+    assert rows["All benches"][-2:] == ["10", "16"]
