@@ -8,7 +8,7 @@ CI runs `.ci/run` in a fresh clone on 8 cores. Its budget is CPU time: at most 1
 
 ## Few fingers and shorter benches
 
-The two fresh-clone runs of .ci/run below were made on 2026-12-24 with HOME unset and shared/ beside the clone, each alone on the machine. Before is commit 5729932 (04:07 to 04:35 UTC), with this step's .ci/run put in its place so that it prints its CPU. After is commit 7e6320f (04:39 to 05:00 UTC). Both ended in SIGNOFF PASS for every configuration, and uwb_lna met 37 of 37 rows and caught 3 of 3 planted faults in both.
+The two fresh-clone runs of .ci/run below were made on 2026-12-24 with HOME unset and shared/ beside the clone, each alone on the machine. Before is commit 5729932 (04:07 to 04:35 UTC), with this step's .ci/run put in its place so that it prints its CPU. After is commit 7e6320f (04:39 to 05:00 UTC). Both ended in SIGNOFF PASS for every configuration, and uwb_lna met 37 of 37 rows and caught 3 of 3 planted faults in both. A third fresh-clone run, of commit 9794c96 (05:15 to 05:35 UTC), which adds the detector bench's seed of the bias loop and changes only documents otherwise, took 8,800 s of CPU and 1228 s of wall time and gave the same values.csv as 7e6320f, row for row.
 
 | Step of .ci/run | CPU before | CPU after |
 |---|---|---|
