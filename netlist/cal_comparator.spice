@@ -2,9 +2,10 @@
 .subckt cal_comparator inp inn clk out vdd_logic gnd
 
 * clock phases
-* The input switches open one gate after clk rises, and the drain resets
-* release two gates later. At the end the reset comes first and the
-* switches close after the slow inverter.
+* The input switches open one gate after clk rises, the threshold step
+* comes three gates later and the drain resets release three gates after
+* the step. At the end the step falls, the reset follows and the switches
+* close after the slow inverter.
 xmclk_p clkb clk vdd_logic vdd_logic sg13_lv_pmos w=2u l=0.13u ng=1
 xmclk_n clkb clk gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
 xmdel1_p clk_d1 clkb vdd_logic vdd_logic sg13_lv_pmos w=0.5u l=0.13u ng=1
@@ -39,16 +40,26 @@ xcg_n gn gnd cap_cmim w=18.3u l=18.3u
 
 * designed threshold
 * Once the switches are open, thr_clk rises by vdd_logic and lifts gn
-* through 4.6 fF against about 1.25 pF (the gate MIM and the pair's gate),
-* so inp must exceed inn by about 4.4 mV to win. The step is a MIM ratio
-* times the supply, and it moves by less than the pair's gate capacitance
-* does over corners and levels. thr_clk falls back while the switches are
-* still open, so held keeps its charge. gp carries the same MIM to ground
-* to keep both gates' capacitance equal.
+* through 3.4 fF against about 1.25 pF (the gate MIM and the pair's gate),
+* so inp must exceed inn by about 4 mV at tt to win. thr_clk falls back
+* while the switches are still open, so held keeps its charge. gp carries
+* the same MIM to ground to keep both gates' capacitance equal.
 xmthr_p thr_clk clkb_late vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1
 xmthr_n thr_clk clkb_late gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
-xc_thr gn thr_clk cap_cmim w=1.75u l=1.75u
-xc_bal gp gnd cap_cmim w=1.75u l=1.75u
+xc_thr gn thr_clk cap_cmim w=1.5u l=1.5u
+xc_bal gp gnd cap_cmim w=1.5u l=1.5u
+
+* reset release after the step
+* A step that lands after the drains start to integrate counts only in part,
+* and less so where the tail runs faster, which took the threshold from
+* 4.0 mV at ff_cold to 2.8 mV at ff_hot. Three inverters hold the reset until
+* the step is in place.
+xmrdel1_p rst_d1 thr_clk vdd_logic vdd_logic sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmrdel1_n rst_d1 thr_clk gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmrdel2_p rst_d2 rst_d1 vdd_logic vdd_logic sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmrdel2_n rst_d2 rst_d1 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmrst_p rst rst_d2 vdd_logic vdd_logic sg13_lv_pmos w=2u l=0.13u ng=1
+xmrst_n rst rst_d2 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
 
 * tail bias, about 5 uA at typical
 xmbias vbias vbias vdd_logic vdd_logic sg13_lv_pmos w=4u l=1u ng=1
@@ -86,10 +97,10 @@ xm_latn_n outn outp gnd gnd sg13_lv_nmos w=4u l=0.26u ng=1
 * reset to ground
 * The drain resets carry the pair's 30 uA each between compares and hold
 * dp and dn within 20 mV of ground.
-xm_rst_dp dp clkb_late gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
-xm_rst_dn dn clkb_late gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
-xm_rst_op outp clkb_late gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
-xm_rst_on outn clkb_late gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm_rst_dp dp rst gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
+xm_rst_dn dn rst gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
+xm_rst_op outp rst gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm_rst_on outn rst gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * equal output loads, long enough that their length mismatch stays small
 xm_inv_p_p set_n outn vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.26u ng=1
