@@ -10,23 +10,22 @@ xminv_n sample_b sample gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1
 * At 0.47 V, ss_cold and 1.08 V it has 0.5 kohm, which settles 3 pF in a
 * 20 ns window. A PMOS beside it would conduct only above 0.55 V and would
 * add gate leakage onto held at 125 C, so there is none.
-xmsw_n env sample held gnd sg13_lv_nmos w=30u l=0.13u ng=6
+xmsw_n env sample held gnd sg13_lv_nmos w=30u l=0.13u ng=2
 
 * half-size dummy on held
 * It turns on as the switch turns off and takes back its channel charge.
-* It is trimmed from 15 um to 14.2 um, where the simulated pedestal at
-* 0.15 V crosses zero at tt.
-xmdum_held_n held sample_b held gnd sg13_lv_nmos w=14.2u l=0.13u ng=3
+* It was trimmed from 15 um to 14.2 um on this schematic with six switch
+* fingers, where the pedestal at 0.15 V crossed zero at tt. As drawn, with
+* two switch fingers, the extracted block leaves -0.52 mV there
+* (doc/notes/cal_sample_hold-finger-pedestal.md).
+xmdum_held_n held sample_b held gnd sg13_lv_nmos w=14.2u l=0.13u ng=1
 
 * matching dummy on env
 * env then carries the same gate load and edges as held, so both comparator
 * inputs see equal capacitance and the comparator's kick is common mode.
-xmdum_env_n env sample_b env gnd sg13_lv_nmos w=14.2u l=0.13u ng=3
+xmdum_env_n env sample_b env gnd sg13_lv_nmos w=14.2u l=0.13u ng=1
 
 * hold capacitor, 2 pF, the same MIM as the detector's filter
 xchold held gnd cap_cmim w=36.5u l=36.5u
 
-* estimated wire loads
-c_wire_held held gnd 5f
-c_wire_sample_b sample_b gnd 2f
 .ends cal_sample_hold
