@@ -13,7 +13,7 @@ rect, vias, stack, label = drawing.rect, drawing.vias, drawing.stack, drawing.la
 # two dummies and maps the held strap onto the env strap. Only the switch's
 # middle column (held) breaks it.
 SWITCH_W = 15.0
-DUMMY_W = 14.2
+DUMMY_W = 15.0
 GAP = 1.0
 switch_x = 0.0
 centre_x = switch_x + 0.66
@@ -23,8 +23,8 @@ env_dummy_x = switch_x + 1.32 + GAP
 dummy_y = (SWITCH_W - DUMMY_W) / 2
 
 drawing.place("nmos", {"w": "30u", "l": "0.13u", "ng": 2}, switch_x, 0.0)
-drawing.place("nmos", {"w": "14.2u", "l": "0.13u", "ng": 1}, held_dummy_x, dummy_y)
-drawing.place("nmos", {"w": "14.2u", "l": "0.13u", "ng": 1}, env_dummy_x, dummy_y)
+drawing.place("nmos", {"w": f"{DUMMY_W}u", "l": "0.13u", "ng": 1}, held_dummy_x, dummy_y)
+drawing.place("nmos", {"w": f"{DUMMY_W}u", "l": "0.13u", "ng": 1}, env_dummy_x, dummy_y)
 
 
 def turned(x1, y1, x2, y2):
@@ -145,6 +145,14 @@ label("Metal1", "gnd", left_tie + 0.5, GND_Y[1] + 1.0)
 # env about 0.45 fF more to gnd than held. This patch makes that up.
 HELD_PATCH = 4.9
 rect("Metal2", left_tie + 0.08, HELD_Y - HELD_PATCH / 2, left_tie + 0.92, HELD_Y + HELD_PATCH / 2)
+
+# Balance held's ground load against env's at the top level
+# env also carries the detector's filter MIM, the same cell as the hold MIM,
+# and the detector's own wiring, about 2.4 fF more to gnd than held has
+# here. A held plate over a gnd plate beside the left tie makes that up.
+BALANCE_H = 9.9
+rect("Metal1", HELD_STACK[0], 0.5, left_tie + 0.08, HELD_STACK[3] + BALANCE_H + 0.5)
+rect("Metal2", HELD_STACK[0], HELD_STACK[3], HELD_STACK[2] + 0.3, HELD_STACK[3] + BALANCE_H)
 
 # Run the inverter's NMOS source to the left tie
 rect("Metal1", left_tie + 0.5, NMOS_Y + 0.8, source_x + 0.08, NMOS_Y + 1.2)

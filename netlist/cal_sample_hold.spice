@@ -14,16 +14,15 @@ xmsw_n env sample held gnd sg13_lv_nmos w=30u l=0.13u ng=2
 
 * half-size dummy on held
 * It turns on as the switch turns off and takes back its channel charge.
-* It was trimmed from 15 um to 14.2 um on this schematic with six switch
-* fingers, where the pedestal at 0.15 V crossed zero at tt. As drawn, with
-* two switch fingers, the extracted block leaves -0.52 mV there
-* (doc/notes/cal_sample_hold-finger-pedestal.md).
-xmdum_held_n held sample_b held gnd sg13_lv_nmos w=14.2u l=0.13u ng=1
+* One 15 um finger, half the switch, nulls the pedestal at 0.15 V on the
+* extracted block, where the schematic's ng=2 switch reads about 1.5 mV
+* higher (doc/notes/cal_sample_hold-finger-pedestal.md).
+xmdum_held_n held sample_b held gnd sg13_lv_nmos w=15u l=0.13u ng=1
 
 * matching dummy on env
 * env then carries the same gate load and edges as held, so both comparator
 * inputs see equal capacitance and the comparator's kick is common mode.
-xmdum_env_n env sample_b env gnd sg13_lv_nmos w=14.2u l=0.13u ng=1
+xmdum_env_n env sample_b env gnd sg13_lv_nmos w=15u l=0.13u ng=1
 
 * hold capacitor, 2 pF, the same MIM as the detector's filter
 xchold held gnd cap_cmim w=36.5u l=36.5u

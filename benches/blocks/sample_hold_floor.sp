@@ -17,8 +17,8 @@ rsample sample_source sample_in 200
 xbuf_sample sample sample_in vdd_logic 0 sg13g2_buf_1
 
 * held carries only its own MIM
-* The comparator's gate capacitance that loads held in the whole circuit is
-* left out. The pedestal and the droop then read high, never low.
+* The comparator's gate MIM, which shares held's charge while its switches
+* are closed, is left out, so a given charge moves held further here.
 xdut env held sample vdd_logic 0 cal_sample_hold
 
 .control

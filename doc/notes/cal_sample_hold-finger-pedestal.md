@@ -24,7 +24,7 @@ The pedestal depends on how the fingers are written in the netlist, not on the w
 The schematic with ng=2 and ng=1 gives +1.04 mV. The held dummy must therefore be trimmed again on the extracted block.
 
 ## Fix
-Not made here. The held dummy is trimmed again on the extracted netlist once the comparator is final.
+Both dummies are now 15 um, one finger each, which is exactly half the switch. On the extracted block the pedestal at env 0.15 V reads +0.04 mV at tt, +0.03 mV at ss_hot and +0.06 mV at ff_cold, and hold_error_floor reads 0.065, 0.035 and 0.19 mV (`signoff sim signoff/cal_sample_hold.toml sample_hold_floor`, 2026-12-24). blk_sample_hold with the drawn block and the schematic comparator gives a hold error of 0.06 mV at tt and 0.42 mV at ff_hot, where the droop of held at 0.15 V dominates (`signoff sim signoff/uwb_lna.toml blk_sample_hold` at the five corners, the same day).
 
 ## Runs
 `signoff run signoff/cal_sample_hold.toml -j 2` and `signoff sim signoff/cal_sample_hold.toml sample_hold_floor --corner tt --schematic` on the files as committed with this note. The blk_sample_hold figures come from `signoff sim` with a scratch copy of signoff/uwb_lna.toml that lists the layout of cal_sample_hold.
