@@ -98,14 +98,14 @@ These are estimates at about 1 s a finger in a high-band calibrate run, 0.6 s in
 
 | Step | What it adds | Expected CPU |
 |---|---|---|
-| Drawn cal_comparator | The input pair as two fingers a side, common-centroid, between two dummies (6 fingers instead of 40), the tail and the input switches as one or two fingers, and the rest single fingers as now: about 48 extracted fingers, against 42 instances simulated today | +6 devices in every calibrate, detector and comparator run |
-| Drawn cal_sample_hold | The sampling switch as two 15 um fingers and each dummy as one finger of half its width, side by side: 6 fingers against 5 instances today | +1 device in the same runs |
-| Both, in the benches | 20 calibrate runs at about 7 s, blk_detector and the comparator benches about 10% more, the extracted coupling of the two blocks about 2% of the runs that hold them | about +300 s |
+| Drawn cal_comparator | Revised before drawing: the pair keeps fingers of 10 um, because 25 um fingers moved the threshold at ss_cold from 4.0 to 4.9 to 5.3 mV in a scratch run (the model's width dependence). That makes 20 pair fingers and 2 to 4 dummies in place of the pair's 2 instances, the tail's four 12 um fingers, eight devices of the reset delay and the balance MIM's driver added to the schematic, and the rest single fingers: about 75 extracted devices against 48 simulated today | +27 devices in every calibrate, comparator and sample-and-hold run |
+| Drawn cal_sample_hold | The sampling switch as two 15 um fingers, which extraction writes as two devices, and each dummy as one 15 um finger: 7 devices against 5 today | +2 devices in the same runs |
+| Both, in the benches | 20 calibrate runs at about 29 s (high band) and 17 s (low band), blk_comparator, blk_comparator_spread and blk_sample_hold about 50% more, and the coupling bench a second at each corner | about +750 s |
 | Both, their own configurations | DRC, LVS and one row at tt, ss_hot and ff_cold each, as the drawn blocks' configurations take today (16 to 92 s) | about +200 s |
-| After the calibration blocks are drawn | | about 9,250 s |
+| After the calibration blocks are drawn | | about 9,700 s |
 | Dual mode's bank | The GN units at twice the band unit's width (+16 fingers), a bypass switch of about 160 um (+32), a switch for R_Q (+8), two binary notch trim units on node S (+24), and single-finger gate drivers for the new groups (+12): about 92 more fingers on the bank's 152 | about +30% in every calibrate run (+1,700 s), twotone and model about +20% (+160 s) |
 | rf_dual and its planted fault | AC, S-parameters and .noise over the codes within 1 dB at the five corners, about twice rf_high, and the fault rerunning its row at every corner | about +250 s |
-| After the dual mode's first part | | about 11,400 s |
+| After the dual mode's first part | | about 11,850 s |
 | Dual calibration runs at tt, ss_hot and ff_cold | Three runs of the whole IP with the larger bank, about 450 s each | about +1,350 s, past the budget |
 
 The dual calibration runs will therefore need CPU found first, for example the dual hardware's RF switches drawn with no more fingers than their resistance needs, and the dual calibration run kept to the three corners of the plan. Rules for the blocks still to draw: every DC device (the comparator's pair, tail and clock inverters, the sample-and-hold's inverter and switch, the dual mode's gate drivers) gets the fewest fingers that its matching and the PCell allow, and the bank's RF switches keep fingers short enough for their gate resistance.
