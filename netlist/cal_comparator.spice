@@ -33,8 +33,8 @@ xmiso_n2 iso clk_d3 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
 * charge returns when the drains reset, so held keeps its level.
 * The 10 um switches give 1.8 kohm at 0.48 V and ss_cold, a time constant
 * of 2.3 ns with the gate's 1.25 pF.
-xmiso_inp inp iso gp gnd sg13_lv_nmos w=10u l=0.13u ng=2
-xmiso_inn inn iso gn gnd sg13_lv_nmos w=10u l=0.13u ng=2
+xmiso_inp inp iso gp gnd sg13_lv_nmos w=10u l=0.13u ng=1
+xmiso_inn inn iso gn gnd sg13_lv_nmos w=10u l=0.13u ng=1
 xcg_p gp gnd cap_cmim w=18.3u l=18.3u
 xcg_n gn gnd cap_cmim w=18.3u l=18.3u
 
@@ -42,12 +42,17 @@ xcg_n gn gnd cap_cmim w=18.3u l=18.3u
 * Once the switches are open, thr_clk rises by vdd_logic and lifts gn
 * through 3.4 fF against about 1.25 pF (the gate MIM and the pair's gate),
 * so inp must exceed inn by about 4 mV at tt to win. thr_clk falls back
-* while the switches are still open, so held keeps its charge. gp carries
-* the same MIM to ground to keep both gates' capacitance equal.
+* while the switches are still open, so held keeps its charge.
 xmthr_p thr_clk clkb_late vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1
 xmthr_n thr_clk clkb_late gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
 xc_thr gn thr_clk cap_cmim w=1.5u l=1.5u
-xc_bal gp gnd cap_cmim w=1.5u l=1.5u
+
+* balance MIM on gp
+* Its bottom plate hangs on a copy of the threshold driver that stays low, so
+* gp sees the same MIM, plate fringe and driver impedance as gn.
+xmbal_p thr_bal vdd_logic vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1
+xmbal_n thr_bal vdd_logic gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
+xc_bal gp thr_bal cap_cmim w=1.5u l=1.5u
 
 * reset release after the step
 * A step that lands after the drains start to integrate counts only in part,
@@ -66,7 +71,7 @@ xmbias vbias vbias vdd_logic vdd_logic sg13_lv_pmos w=4u l=1u ng=1
 xrbias vbias gnd gnd rppd w=0.5u l=270u
 xcbias vbias vdd_logic cap_cmim w=10u l=10u
 
-* tail current source, twelve times the bias, always on
+* tail current source, twelve times the bias, always on, four 12 um fingers
 * A switched tail left the pair at 0.5 V of overdrive, where its gm/Id and
 * so its gain ahead of the latch were too low, and cs swung by the full
 * supply into the floating gates. The pair now runs in moderate inversion
@@ -76,13 +81,21 @@ xcbias vbias vdd_logic cap_cmim w=10u l=10u
 * returns when env does and leaves no charge behind.
 xmtail cs vbias vdd_logic vdd_logic sg13_lv_pmos w=48u l=1u ng=4
 
-* input pair, 80 um2 each
+* input pair, 80 um2 each, ten 10 um fingers a side
 * Vt mismatch alone gives 1.0 mV at 3 sigma, and the 0.8 um length keeps
 * the effect of the kit's 2 nm length mismatch below that. The wells sit on vdd_logic,
 * so their capacitance stays off cs, and the body effect raises cs at low
 * env, where the drains need the room to integrate.
-xm_inp dp gp cs vdd_logic sg13_lv_pmos w=100u l=0.8u ng=20
-xm_inn dn gn cs vdd_logic sg13_lv_pmos w=100u l=0.8u ng=20
+* Keep the fingers at 10 um or narrower. The PSP model takes the finger
+* width into the threshold voltage, and wider fingers raised the designed
+* threshold at ss_cold by about 1 mV in a scratch sweep.
+xm_inp dp gp cs vdd_logic sg13_lv_pmos w=100u l=0.8u ng=10
+xm_inn dn gn cs vdd_logic sg13_lv_pmos w=100u l=0.8u ng=10
+* The pair is a cross-coupled quad of two rows, each with a dummy finger at
+* both ends. A dummy shares its inner diffusion with a drain and is held off
+* with its gate and outer diffusion on vdd_logic, so it stays in the schematic.
+xm_dum_p dp vdd_logic vdd_logic vdd_logic sg13_lv_pmos w=20u l=0.8u ng=2
+xm_dum_n dn vdd_logic vdd_logic vdd_logic sg13_lv_pmos w=20u l=0.8u ng=2
 
 * latch
 * The pair divides the latch's mismatch by about 7, and these sizes bring
@@ -122,13 +135,4 @@ xm_qb_n2 qb_mid q gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
 xm_out_p out qb vdd_logic vdd_logic sg13_lv_pmos w=2u l=0.13u ng=1
 xm_out_n out qb gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
 
-* estimated wire loads
-c_wire_gp gp gnd 2f
-c_wire_gn gn gnd 2f
-c_wire_cs cs gnd 5f
-c_wire_dp dp gnd 2f
-c_wire_dn dn gnd 2f
-c_wire_outp outp gnd 2f
-c_wire_outn outn gnd 2f
-c_wire_out out gnd 2f
 .ends cal_comparator
