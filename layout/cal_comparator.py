@@ -388,6 +388,7 @@ stack("Metal1", "Metal3", -5.155, top.rail[0] + 0.345, -4.845, top.rail[0] + 0.6
 SWITCH_X, SWITCH_Y = -14.0, 15.6
 MIM_Y = 28.5
 SMALL_Y = MIM_Y + 18.3 + 1.5
+THRESHOLD_MIM = 1.45
 ISO_X = 22.5
 for side in BOTH:
     side.place("nmos", {"w": "10u", "l": "0.13u", "ng": 1}, SWITCH_X, SWITCH_Y)
@@ -425,10 +426,10 @@ for side in BOTH:
     # balance or threshold MIM on the same plate, driven from above
     # The PCell's top plate is narrower than TopMetal1's minimum width, so the
     # strap from the gate plate covers the whole MIM.
-    side.place("cmim", {"w": "1.5u", "l": "1.5u"}, -3.2, SMALL_Y)
-    side.rect("TopMetal1", -3.27, MIM_Y + 17.0, -1.63, SMALL_Y + 1.57)
+    side.place("cmim", {"w": f"{THRESHOLD_MIM}u", "l": f"{THRESHOLD_MIM}u"}, -3.2, SMALL_Y)
+    side.rect("TopMetal1", -3.27, MIM_Y + 17.0, -1.63, SMALL_Y + THRESHOLD_MIM + 0.07)
     side.stack("Metal3", "Metal5", -2.9, SMALL_Y + 2.3, -2.0, SMALL_Y + 3.2)
-    side.rect("Metal5", -2.9, SMALL_Y + 1.5, -2.0, SMALL_Y + 3.2)
+    side.rect("Metal5", -2.9, SMALL_Y + THRESHOLD_MIM, -2.0, SMALL_Y + 3.2)
     top.exit(side.net("thr_bal"), side.x(-2.45), SMALL_Y + 2.75)
 
 # reset down the right side to the latch row

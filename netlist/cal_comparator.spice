@@ -40,19 +40,20 @@ xcg_n gn gnd cap_cmim w=18.3u l=18.3u
 
 * designed threshold
 * Once the switches are open, thr_clk rises by vdd_logic and lifts gn
-* through 3.4 fF against about 1.25 pF (the gate MIM and the pair's gate),
-* so inp must exceed inn by about 4 mV at tt to win. thr_clk falls back
-* while the switches are still open, so held keeps its charge.
+* through 3.2 fF against about 1.25 pF (the gate MIM and the pair's gate),
+* so inp must exceed inn by about 4.3 mV at tt on the extracted block to
+* win. thr_clk falls back while the switches are still open, so held keeps
+* its charge.
 xmthr_p thr_clk clkb_late vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1
 xmthr_n thr_clk clkb_late gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
-xc_thr gn thr_clk cap_cmim w=1.5u l=1.5u
+xc_thr gn thr_clk cap_cmim w=1.45u l=1.45u
 
 * balance MIM on gp
 * Its bottom plate hangs on a copy of the threshold driver that stays low, so
 * gp sees the same MIM, plate fringe and driver impedance as gn.
 xmbal_p thr_bal vdd_logic vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1
 xmbal_n thr_bal vdd_logic gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
-xc_bal gp thr_bal cap_cmim w=1.5u l=1.5u
+xc_bal gp thr_bal cap_cmim w=1.45u l=1.45u
 
 * reset release after the step
 * A step that lands after the drains start to integrate counts only in part,

@@ -37,3 +37,17 @@ blk_comparator on the new netlist, 2026-12-24, at the five corners (`signoff sim
 | fast_passives_worst | 4.37, 4.41, 4.59, 4.53 | 4.1 |
 
 The designed threshold runs from 3.35 to 4.59 mV. The sigma of the 16 mismatch samples at env 0.15 V and tt fell from 0.641 mV to 0.541 mV (blk_comparator_spread), and the lowest sample read 3.69 mV. blk_sample_hold gave a hold error of 0.11 mV at tt and 0.36 mV at ff_hot, with a residual kick under 0.01 mV. The effective threshold therefore lies between 3.35 − 1.62 − 0.36 − 0.01 = 1.36 mV and 4.59 + 1.62 + 0.43 + 0.01 = 6.65 mV, taking the 0.15 V spread and the largest hold error of the earlier runs as the worst terms. The rows comparator_threshold_low (at least 3 mV) and comparator_threshold_high (at most 6 mV) now hold the window at the five corners in CI.
+
+## On the drawn block
+The drawn comparator read 4.5 to 4.8 mV at the five corners and 3.9 to 5.0 mV at the crossings on its extracted netlist with the 1.5 um threshold MIM, about 0.5 mV above the schematic (doc/notes/cal_comparator-output-coupling.md gives the latch outputs' share). The threshold MIM therefore came down to 1.45 um (3.2 fF). With the drawn comparator, the drawn sample-and-hold and the kit's standard cells all extracted (`signoff sim` of blk_comparator, blk_comparator_spread and blk_sample_hold, 2026-12-24):
+
+| Figure | Value |
+|---|---|
+| Designed threshold over the five corners, env 0.15 to 0.50 V | 4.05 to 4.53 mV |
+| Designed threshold over the four crossings | 3.75 to 4.75 mV |
+| Threshold sigma at env 0.15 V, 16 samples at tt | 0.379 mV (3 sigma 1.14 mV) |
+| Hold error, worst corner (ff_hot) | 0.42 mV |
+| Residual kick on held, blk_sample_hold | under 0.02 mV |
+| Effective threshold | 2.18 to 6.32 mV |
+
+The sigma fell from 0.541 mV on the schematic, where each side of the pair is one instance of 20 fingers, to 0.379 mV with the 20 extracted fingers a side. The slowest decision, the first win at ss_cold and slow_cold, now takes 9.2 ns of the 10 ns compare, against 7.9 ns on the schematic.
