@@ -33,6 +33,7 @@ plots: layout
 	$(KLAYOUT_PYTHON) doc/plots/layout_png.py lna_bias --width 700
 	$(KLAYOUT_PYTHON) doc/plots/layout_png.py cal_detector --width 450
 	$(KLAYOUT_PYTHON) doc/plots/layout_png.py cal_sample_hold --width 500
+	$(KLAYOUT_PYTHON) doc/plots/layout_png.py cal_comparator --width 400
 
 # Draw the datasheet's curves from a whole signoff run of uwb_lna
 DATASHEET_RUN ?= build/signoff/uwb_lna/spec
