@@ -80,14 +80,14 @@ To set up and run the tests of the measurement scripts:
 
     make test
 
-Both targets first make a Python environment in build/venv with the packages of requirements.txt, and `make signoff` also draws the five drawn blocks into build/gds. `make sim-BENCH CORNER=ss_hot` runs one bench at one corner, `make plots` redraws the layout plots in doc/plots, and `make datasheet-plots` redraws the datasheet's curves from the last `signoff run` of uwb_lna. Outside CI, `make crossings` runs the block benches at the crossings of the ranges (doc/crossings.md), `make model-params` regenerates the model's corner files, `make flow` runs the OpenROAD flow alone, and `make records-gain`, `make records-calibration`, `make records-tight`, `make records-low-range` make the records of doc/records.md, and `make cpu-table` tabulates the CPU of a signoff run by bench and corner (doc/cpu.md). `.ci/run` does the build, the tests and the sign-off in a fresh clone.
+Both targets first make a Python environment in build/venv with the packages of requirements.txt, and `make signoff` also draws the seven drawn blocks into build/gds. `make sim-BENCH CORNER=ss_hot` runs one bench at one corner, `make plots` redraws the layout plots in doc/plots, and `make datasheet-plots` redraws the datasheet's curves from the last `signoff run` of uwb_lna. Outside CI, `make crossings` runs the block benches at the crossings of the ranges (doc/crossings.md), `make model-params` regenerates the model's corner files, `make flow` runs the OpenROAD flow alone, and `make records-gain`, `make records-calibration`, `make records-tight`, `make records-low-range` make the records of doc/records.md, and `make cpu-table` tabulates the CPU of a signoff run by bench and corner (doc/cpu.md). `.ci/run` does the build, the tests and the sign-off in a fresh clone.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | netlist/ | one SPICE subcircuit for each block, and the tank budget |
-| layout/ | KLayout scripts of the five drawn blocks (lna_cascode, lna_capbank, lna_buffer, lna_bias, cal_detector) and their shared drawing helpers |
+| layout/ | KLayout scripts of the seven drawn blocks (lna_cascode, lna_capbank, lna_buffer, lna_bias, cal_detector, cal_sample_hold, cal_comparator) and their shared drawing helpers |
 | crossings/ | the crossing corners, kept out of signoff/ so that CI does not run them |
 | records/ | the configuration of the record runs at locked corners (tight tolerances), also kept out of CI |
 | rtl/ | the peak search in SystemVerilog |

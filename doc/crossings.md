@@ -33,14 +33,16 @@ No RF or bias block stopped working at a crossing, and every bound held. The ire
 
 ## Calibration blocks
 
+These figures come from `signoff sim crossings/uwb_lna_crossings.toml` of blk_detector, blk_sample_hold, blk_comparator and blk_cosim at the four crossings on 2026-12-24, with all seven blocks drawn and simulated from their extracted layouts, as are the kit's standard cells of the pin buffers (the netlists of commit e2fdc58).
+
 | Figure | slow_cold | fast_hot_low | slow_passives_best | fast_passives_worst | Bound |
 |---|---|---|---|---|---|
-| Detector settling at the comparator's gate, 8.2 and 4.4 GHz (blk_detector) | 10.1, 10.9 ns | 8.5, 9.5 ns | 9.0, 10.0 ns | 9.1, 9.9 ns | at most 14 ns |
+| Detector settling at the comparator's gate, 8.2 and 4.4 GHz (blk_detector) | 10.1, 10.9 ns | 8.5, 9.6 ns | 9.0, 10.0 ns | 9.1, 10.0 ns | at most 14 ns |
 | env with the tone, 8.2 GHz (blk_detector) | 0.36 V | 0.31 V | 0.25 V | 0.48 V | 0.15 to 0.50 V |
-| Comparator threshold at env 0.15 and 0.50 V (blk_comparator) | 4.43, 4.59 mV | 2.63, 3.20 mV | 3.30, 3.76 mV | 4.71, 5.09 mV | 3 to 6 mV |
-| Comparator decision time, slowest level (blk_comparator) | 7.7 ns | 3.6 ns | 5.0 ns | 3.6 ns | under 10 ns |
+| Comparator threshold over env 0.15 to 0.50 V (blk_comparator) | 4.04 to 4.08 mV | 3.75 to 3.92 mV | 3.86 to 4.05 mV | 4.62 to 4.75 mV | 3 to 6 mV |
+| Comparator decision time, slowest level (blk_comparator) | 9.2 ns | 4.4 ns | 6.8 ns | 4.3 ns | under 10 ns |
 | env levels without a win (row comparator_levels) | 0 | 0 | 0 | 0 | 0 |
-| Hold error over the longest hold (row hold_error) | 0.43 mV | at most 0.43 mV | at most 0.43 mV | at most 0.43 mV | at most 0.5 mV |
+| Hold error over the longest hold (row hold_error) | 0.19 mV | 0.12 mV | 0.11 mV | 0.13 mV | at most 0.5 mV |
 | Search codes in blk_cosim, first and all-win search | 6, 3 | 6, 3 | 6, 3 | 6, 3 | 6, 3 |
 
-Every calibration block kept working at every crossing, and every row held. At fast_hot_low the comparator's designed threshold falls to 2.63 mV at env 0.15 V, below the 3 mV floor of the threshold budget, as it does at ff_hot (2.84 mV). That item is listed in signoff/pending as comparator_threshold_floor. The hold error is the worst over the four crossings, 0.43 mV at slow_cold.
+Every calibration block kept working at every crossing, and every row held. The designed threshold stays inside 3 to 6 mV at every crossing, with its lowest value at fast_hot_low. At slow_cold the slowest decision, the first win of the ramp, takes 9.2 ns of the 10 ns compare.

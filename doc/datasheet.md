@@ -140,7 +140,7 @@ One calibration at 8.2 GHz and tt. The bank holds code 4 and held tracks env unt
 
 ![Calibration run](plots/calibration.png)
 
-The model's gain against frequency for every code and corner is in doc/records.md. The five drawn blocks, each from its KLayout script under layout/ (`make plots`):
+The model's gain against frequency for every code and corner is in doc/records.md. The seven drawn blocks, each from its KLayout script under layout/ (`make plots`):
 
 ![lna_cascode layout](plots/lna_cascode_layout.png)
 
@@ -152,11 +152,13 @@ The model's gain against frequency for every code and corner is in doc/records.m
 
 ![cal_detector layout](plots/cal_detector_layout.png)
 
+![cal_sample_hold layout](plots/cal_sample_hold_layout.png)
+
+![cal_comparator layout](plots/cal_comparator_layout.png)
+
 ## Limitations
 
-- cal_sample_hold and cal_comparator are not drawn yet. Every RF row is met on the extracted layouts of the other five blocks, but the whole-circuit calibration rows include the two schematics and are reported as met on the schematic.
 - The low band's best code sits only one code inside its range at the slow and fast corners (doc/records.md), and the search keeps code 0 in most mismatch draws at ss_hot.
-- The designed comparator threshold falls to 2.84 mV at ff_hot with env at 0.15 V, below the 3 mV floor of the design's threshold budget. With the 3-sigma spread and the hold error the effective threshold can reach about -0.2 mV there. The calibration rows still hold at that corner, and the 1000-draw record shows no loss over 1 dB.
 - A calibrate run of the whole IP takes 169 to 436 s of CPU in ngspice with KLU (CI run named above), depending on the band and the corner, against the design's cap of 240 s. Each run stops 15 ns (high band) or 25 ns (low band) after busy falls, so the calibrated gain is read in the two windows of 41 tone periods just before that (doc/cpu.md).
 - The calibrate runs use relaxed tolerances (reltol 2e-3). Against reltol 1e-4 they misread a code's env by up to 4 mV, and at ss_hot the relaxed run keeps code 1 (0.15 dB below the best) where the tight run keeps code 2 (doc/records.md).
 - NF is from .noise, which ngspice computes for the linearised circuit. The noise of the switching calibration blocks is not included, and they are idle once calibration has ended.
