@@ -24,8 +24,8 @@ First review
      - ``blk_detector`` prints ``slope_mv_per_db``; the calibrate benches print the slope seen across the eight codes.
    * - A designed threshold of 2 mV lay below the 3-sigma offset of 3 mV, so codes up to 1 mV worse could still win and the search walked down a slope.
      - serious
-     - Code 4 is sampled first and unconditionally, and the designed threshold is a charge step of a 4.6 fF MIM against the 1.25 pF gate node, which holds 2.8 to 4.7 mV over the corners and env from 0.15 to 0.50 V. The input pair runs from an always-on tail ahead of the latch, and its 3-sigma threshold spread is 1.4 to 1.9 mV (16 seeds, tt), inside the 2 mV budget (see the review of the first cut below). At ff_hot and 0.15 V the threshold is 2.8 mV, under the 3 mV floor, and that item stands in ``signoff/pending``.
-     - Rows ``comparator_levels``, ``comparator_spread``, ``cal_high_mismatch`` and ``cal_low_mismatch``.
+     - Code 4 is sampled first and unconditionally, and the designed threshold is a charge step of a 3.2 fF MIM against the 1.25 pF gate node, in place before the drain resets release. On the drawn comparator it holds 4.05 to 4.53 mV over the five corners and 3.75 to 4.75 mV over the crossings, for env from 0.15 to 0.50 V. The input pair runs from an always-on tail ahead of the latch, and its 3-sigma threshold spread at env 0.15 V is 1.14 mV (16 seeds, tt, extracted), inside the 2 mV budget (see the review of the first cut below and finding 25).
+     - Rows ``comparator_levels``, ``comparator_threshold_low``, ``comparator_threshold_high``, ``comparator_spread``, ``cal_high_mismatch`` and ``cal_low_mismatch``.
    * - The RF rows were taken at the best code, while the search may return any code within 1 dB of it.
      - serious
      - ``rf_high``, ``rf_low`` and ``twotone`` measure every code within 1 dB of the best at the tone, and print the worst figure with its code.
@@ -222,7 +222,7 @@ Findings of the model, the logic bench and the flow
 Review of the drawn core
 ------------------------
 
-The drawn cascode and bank, the model, the logic and its flow were read as netlists, layouts, extracted netlists and records, and the fresh-clone CI run was repeated with an empty home directory. A second reading of the plan for the whole IP drawn and the dual mode followed. Findings 22 to 25 belong to parts not yet built, and stand open with the step that will build them.
+The drawn cascode and bank, the model, the logic and its flow were read as netlists, layouts, extracted netlists and records, and the fresh-clone CI run was repeated with an empty home directory. A second reading of the plan for the whole IP drawn and the dual mode followed. Findings 22 to 24 belong to parts not yet built, and stand open with the step that will build them.
 
 .. list-table::
    :header-rows: 1
@@ -262,8 +262,8 @@ The drawn cascode and bank, the model, the logic and its flow were read as netli
      - Logic bench cases for high band to dual and back with tone_ready high, when the search knows the mode.
    * - 25. Drawing the comparator and the sample-and-hold eats margins already near zero (threshold 2.84 mV against the 3 mV floor, hold error 0.43 mV against 0.5 mV).
      - serious
-     - Open. The threshold floor is closed on the schematic first, then the two blocks are drawn with the coupling difference between their matched nodes held to 0.1 fF.
-     - Pending row ``comparator_threshold_floor``; block rows at env 0.15 V when the two blocks are drawn.
+     - The threshold step arrived after the drain resets released, so part of the integration ran without it, more so where the tail runs fast. The resets now release three inverters after the step, which took the schematic's threshold to 3.35 to 4.59 mV over every corner and crossing (doc/notes/cal_comparator-step-timing.md). A larger gate MIM was tried first and did not narrow the spread. Both blocks are drawn, the gate nodes' coupling from every net matches its mirror partner within 0.06 fF, held's ground load is balanced against env's (the filter MIM on env is drawn in cal_detector), the held dummy is re-nulled at 15 um on the extracted block, and the threshold MIM is trimmed to 1.45 um on the extracted comparator.
+     - Rows ``comparator_threshold_low``, ``comparator_threshold_high``, ``gate_coupling`` and ``held_env_coupling`` at every corner; ``signoff/cal_comparator.toml`` (row ``threshold_floor``) and ``signoff/cal_sample_hold.toml`` (row ``hold_error_floor``), both at env 0.15 V; blk_comparator and blk_sample_hold at the crossings (doc/crossings.md).
    * - 26. With five more extracted blocks and the dual runs, CI passes 30 minutes.
      - serious
      - A CPU budget of 12,000 s for the whole CI run, printed by .ci/run, and the CPU of every bench printed in every run (doc/cpu.md); capacitance-only extraction; DC devices with the fewest fingers that their matching allows (lna_bias 14 instead of 46); benches no longer than their rows need (a calibrate run stops after busy falls, the comparator's samples run one env level, the detector holds each level 40 ns).

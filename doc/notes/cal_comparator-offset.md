@@ -61,6 +61,6 @@ The lowest threshold in any sample was 2.57 mV, at 0.15 V. The row comparator_sp
 `signoff sim signoff/uwb_lna.toml calibrate_high --corner tt`, on the same day and netlists, kept code 3 (the best code) with error_db 0 and a gain of 16.97 dB. Its five mismatch samples kept code 3 in samples 1, 2, 4 and 5, and code 4 in sample 3 (error_db 0.64). In sample 3 env led held by 4.48 mV at code 3's compare, against 5.69 mV without mismatch, which lies inside the threshold's 3-sigma range at 0.38 V (2.9 mV to 5.7 mV), so the budget allows that loss. The 0.64 dB for 4.48 mV between codes 3 and 4 is a slope of 7 mV/dB, well under the 15 mV/dB that the error budget assumes near the peak.
 
 ## Still open
-At ff_hot the threshold falls to 2.84 mV at 0.15 V, below the 3 mV that the design allows. The pair's gate capacitance is part of the divider that sets the threshold, and it is largest at ff_hot, where the tail current is highest, and at low env. A larger threshold MIM would lift it, but at tt and 0.50 V the threshold (4.54 mV), its 3-sigma spread (1.45 mV) and the 1 mV allowed for pedestal, droop and kick already add up to the 7 mV limit on the effective threshold.
+The threshold floor at ff_hot was closed later by releasing the drain resets after the threshold step (doc/notes/cal_comparator-step-timing.md).
 
 The always-on tail raises the comparator's draw from vdd_logic from 38 uW to 82 uW at tt, and from 53 uW to 129 uW at ff_hot, because the bias current follows vdd_logic less one Vsg over an rppd resistor.
