@@ -2,6 +2,7 @@
 import argparse
 import os
 import re
+import resource
 import sys
 from collections import defaultdict
 
@@ -169,6 +170,10 @@ def main(argv=None):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
+
+    # CPU time of this process
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
 
 

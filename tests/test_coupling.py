@@ -74,3 +74,4 @@ def test_prints_figures(capsys):
     out = capsys.readouterr().out
     assert "gate_coupling_difference_ff = 0.1200" in out
     assert "held_env_coupling_difference_ff = 0.0600" in out
+    assert "cpu_s = " in out
