@@ -148,7 +148,7 @@ One reviewer read only the specification and a description of the changed parts 
      - ``blk_comparator`` at ss_cold with 16 seeds (outside CI); row ``comparator_levels``.
    * - The threshold budget leaves out the env-to-held coupling (about 0.6 mV) and the 1 mV settling residual, so the largest effective threshold is about 9.3 mV (0.50 dB), and at ff_hot and 0.15 V the smallest can fall to about -0.2 mV.
      - minor
-     - The 1 dB rows still hold at 0.50 dB. The threshold floor at ff_hot stands in ``signoff/pending``.
+     - The 1 dB rows still hold at 0.50 dB. The threshold floor at ff_hot was closed later (finding 25).
      - Rows ``cal_high``, ``cal_low`` and their mismatch rows.
    * - The iref pin sits at 1.39 V at ss_cold against a vcc of 1.425 V, and nothing states how long the reference needs after iref is applied.
      - moderate
@@ -239,7 +239,7 @@ The drawn cascode and bank, the model, the logic and its flow were read as netli
    * - 19. The calibrate runs use reltol 2e-3, which moved the env step between two codes by up to 0.8 mV against reltol 1e-4, while the threshold budget had terms of 0.5 mV.
      - moderate
      - ``make records-tight`` reruns calibrate_high at ss_hot and calibrate_low at ff_cold at reltol 1e-4 beside the CI run's figures (doc/records.md). No budget term finer than the measured difference is claimed from a relaxed run.
-     - ``make records-tight`` beside the fresh-clone CI run of f49588b (doc/records.md): at ss_hot the relaxed run misread the step between the two best codes by 2.9 mV and kept code 1 where the tight run kept code 2; ``netlist/tank_budget.md`` claims no term finer than about 3 mV from a relaxed run.
+     - ``make records-tight`` beside the fresh-clone CI run of ebf4e8d, with the whole IP drawn (doc/records.md): at ss_hot the relaxed run misread the step between the two best codes by 2.8 mV and kept code 1 where the tight run kept code 2; ``netlist/tank_budget.md`` claims no term finer than about 3 mV from a relaxed run.
    * - 20. The low band's best code used the whole trim range over the corners (code 0 at ss_hot, 5 to 6 at ff_cold, 7 tuning only to 4.42 GHz at fast_hot_low), so a larger MIM spread or a slower tone source left no code.
      - moderate
      - Recorded for now: ``make records-low-range`` gives the best low-band code and the gain lost to the range's end at every locked corner and crossing (doc/records.md). The range is widened with the dual mode's bank, whose units on node S serve the low band too.
@@ -263,8 +263,8 @@ The drawn cascode and bank, the model, the logic and its flow were read as netli
    * - 25. Drawing the comparator and the sample-and-hold eats margins already near zero (threshold 2.84 mV against the 3 mV floor, hold error 0.43 mV against 0.5 mV).
      - serious
      - The threshold step arrived after the drain resets released, so part of the integration ran without it, more so where the tail runs fast. The resets now release three inverters after the step, which took the schematic's threshold to 3.35 to 4.59 mV over every corner and crossing (doc/notes/cal_comparator-step-timing.md). A larger gate MIM was tried first and did not narrow the spread. Both blocks are drawn, the gate nodes' coupling from every net matches its mirror partner within 0.06 fF, held's ground load is balanced against env's (the filter MIM on env is drawn in cal_detector), the held dummy is re-nulled at 15 um on the extracted block, and the threshold MIM is trimmed to 1.45 um on the extracted comparator.
-     - Rows ``comparator_threshold_low``, ``comparator_threshold_high``, ``gate_coupling`` and ``held_env_coupling`` at every corner; ``signoff/cal_comparator.toml`` (row ``threshold_floor``) and ``signoff/cal_sample_hold.toml`` (row ``hold_error_floor``), both at env 0.15 V; blk_comparator and blk_sample_hold at the crossings (doc/crossings.md).
+     - Fresh-clone CI run of ebf4e8d: rows ``comparator_threshold_low`` and ``comparator_threshold_high`` (4.04 to 4.48 mV), ``comparator_spread`` (0.37 mV), ``hold_error`` (0.42 mV at ff_hot), ``gate_coupling`` (0.056 fF) and ``held_env_coupling`` (0.034 fF) at every corner, with every calibration row met on extracted blocks; ``signoff/cal_comparator.toml`` (row ``threshold_floor``) and ``signoff/cal_sample_hold.toml`` (row ``hold_error_floor``), both at env 0.15 V; blk_comparator and blk_sample_hold at the crossings (doc/crossings.md).
    * - 26. With five more extracted blocks and the dual runs, CI passes 30 minutes.
      - serious
      - A CPU budget of 12,000 s for the whole CI run, printed by .ci/run, and the CPU of every bench printed in every run (doc/cpu.md); capacitance-only extraction; DC devices with the fewest fingers that their matching allows (lna_bias 14 instead of 46); benches no longer than their rows need (a calibrate run stops after busy falls, the comparator's samples run one env level, the detector holds each level 40 ns).
-     - Fresh-clone CI runs of 2026-12-24: 12,522 s of CPU and 1698 s on 5729932, 8,740 s and 1230 s on 7e6320f, with the detector's settling back at all five corners. doc/cpu.md gives the expected CPU of the calibration blocks drawn (about 9,250 s) and of the dual mode (about 11,400 s, and past the budget with its calibration runs). Pending row ``calibrate_run_time`` after three attempts.
+     - Fresh-clone CI runs of 2026-12-24: 12,522 s of CPU and 1698 s on 5729932, 8,740 s and 1230 s on 7e6320f, and 9,820 s and 1383 s on ebf4e8d with all seven blocks drawn. doc/cpu.md gives the expected CPU of the dual mode's first part (about 12,050 s, just past the budget, so CPU must be found with it). Pending row ``calibrate_run_time`` after three attempts.

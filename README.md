@@ -20,7 +20,7 @@ swallow-tune is a band-switchable ultra-wideband low-noise amplifier for an auto
 
 ## Results
 
-Every figure below comes from the fresh-clone run of `.ci/run` on commit 7e6320f (2026-12-24, 04:39 to 05:00 UTC, 1230 s of wall time and 8,740 s of CPU on 8 cores), in which every configuration in signoff/ ended in SIGNOFF PASS. lna_cascode, lna_capbank, lna_buffer, lna_bias and cal_detector are drawn and simulated from their extracted layouts in every bench, so the RF rows are met on extracted layouts (signoff's values.csv names their netlist "configured", and its table reads "met", not "met on the schematic"). cal_sample_hold and cal_comparator are still schematics, so the whole-circuit rows are reported as met on the schematic. The worst corner is the worst of tt, ss_hot, ss_cold, ff_hot and ff_cold, and the mismatch rows take five fixed-seed samples at tt. The datasheet (doc/datasheet.md) has the full table with the typical figures, the curves and the operating conditions.
+Every figure below comes from the fresh-clone run of `.ci/run` on commit ebf4e8d (2026-12-24, 07:53 to 08:16 UTC, 1383 s of wall time and 9,820 s of CPU on 8 cores), in which every configuration in signoff/ ended in SIGNOFF PASS. Every block of the IP except the coils is drawn: lna_cascode, lna_capbank, lna_buffer, lna_bias, cal_detector, cal_sample_hold and cal_comparator are simulated from their extracted layouts in every bench, and so are the kit's standard cells of the pin buffers, from the kit's own layouts. Every row is therefore met on extracted layouts (signoff's values.csv names every netlist "configured", and its table reads "met", not "met on the schematic"). The coils are the project's lumped models. The worst corner is the worst of tt, ss_hot, ss_cold, ff_hot and ff_cold, and the mismatch rows take five fixed-seed samples at tt. The datasheet (doc/datasheet.md) has the full table with the typical figures, the curves and the operating conditions.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -32,12 +32,12 @@ Every figure below comes from the fresh-clone run of `.ci/run` on commit 7e6320f
 | S11, 3.25 to 5.6 GHz (extracted) | at most -6 dB | -8.98 dB | ff_hot |
 | Stability factor mu, 0.1 to 20 GHz, both bands (extracted) | at least 1 | 1.0095 | ff_cold |
 | IIP3 at 8.2 GHz, two tones 100 MHz apart | at least -15 dBm | -9.95 dBm | ff_cold |
-| Gain at the 8.2 GHz tone after calibration, whole circuit | at least 12 dB | 15.06 dB | ss_hot |
-| Calibration error, 8.2 GHz tone | at most 1 dB | 0.25 dB | ff_cold |
-| Calibration error, 4.4 GHz tone | at most 1 dB | 0.21 dB | ff_cold |
-| Calibration error under mismatch, 8.2 GHz tone | at most 1 dB | 0 dB | tt, every sample |
-| Calibration error under mismatch, 4.4 GHz tone | at most 1 dB | 0.064 dB | tt, sample 2 |
-| Total power, both supplies | at most 24 mW | 16.57 mW | tt only |
+| Gain at the 8.2 GHz tone after calibration, whole circuit (extracted) | at least 12 dB | 15.06 dB | ss_hot |
+| Calibration error, 8.2 GHz tone (extracted) | at most 1 dB | 0.25 dB | ff_cold |
+| Calibration error, 4.4 GHz tone (extracted) | at most 1 dB | 0.21 dB | ff_cold |
+| Calibration error under mismatch, 8.2 GHz tone (extracted) | at most 1 dB | 0 dB | tt, every sample |
+| Calibration error under mismatch, 4.4 GHz tone (extracted) | at most 1 dB | 0.064 dB | tt, sample 2 |
+| Total power, both supplies (extracted) | at most 24 mW | 16.57 mW | tt only |
 | Model against transistor S21, 8.2 GHz (model) | at most 1 dB | 0.020 dB | ff_cold |
 | Model against transistor S21, 4.4 GHz (model) | at most 1 dB | 0.065 dB | ff_cold |
 | Failed checks of the logic testbench (RTL) | 0 | 0 | five corners' model parameters |
@@ -46,9 +46,9 @@ Every figure below comes from the fresh-clone run of `.ci/run` on commit 7e6320f
 | Detailed router violations (routed) | 0 | 0 | |
 | NF at 8.2 GHz (stretch, extracted) | at most 3.5 dB | 1.38 dB | tt only |
 
-The project adds its own rows on the blocks, each at every corner unless it says otherwise: the iref pin at least 0.25 V below vcc with a PMOS mirror feeding it (0.53 V at ss_cold), the bias start-up (55 ns against 250 ns), the overshoot of the reference loop (5.3% against 20%), the detector's settling at the comparator's gate (12.3 ns against 14 ns), a win at every env level from 0.15 to 0.50 V, the comparator's threshold sigma over 16 seeds (0.64 mV against 0.67 mV), the hold error over the longest hold (0.43 mV against 0.5 mV), the tone_ready re-arm, and the largest voltage on the thin-oxide devices that reach vcc or the tank swing (1.48 V against the kit's 1.65 V). Each drawn block has its own configuration with DRC, LVS and one row on that block alone: `signoff/lna_cascode.toml` (effective fT of Q1), `signoff/lna_capbank.toml` (fine LSB), `signoff/lna_buffer.toml` (gain into 50 ohm at 8.2 GHz, 0.815 at worst against 0.80), `signoff/lna_bias.toml` (iref pin headroom, 0.77 V at worst against 0.25 V) and `signoff/cal_detector.toml` (slope at 8.2 GHz, 21.1 mV/dB at worst against 15 mV/dB). Three planted faults are caught in that run (a mistyped C_in by s11_high, code0 and code1 swapped at the bank by model_high, and a best code not updated on a win by logic_bench), and a layout fault by the LVS of lna_capbank.
+The project adds its own rows on the blocks, each at every corner unless it says otherwise: the iref pin at least 0.25 V below vcc with a PMOS mirror feeding it (0.53 V at ss_cold), the bias start-up (55 ns against 250 ns), the overshoot of the reference loop (5.3% against 20%), the detector's settling at the comparator's gate (12.3 ns against 14 ns), a win at every env level from 0.15 to 0.50 V, the comparator's designed threshold inside 3 to 6 mV over that range (4.04 to 4.48 mV), its threshold sigma over 16 seeds (0.37 mV against 0.67 mV), the hold error over the longest hold (0.42 mV against 0.5 mV), the extracted coupling onto the comparator's two gate nodes and onto held and env, each net against its mirror partner (0.056 fF and 0.034 fF against 0.1 fF), the tone_ready re-arm, and the largest voltage on the thin-oxide devices that reach vcc or the tank swing (1.48 V against the kit's 1.65 V). Each drawn block has its own configuration with DRC, LVS and one row on that block alone: `signoff/lna_cascode.toml` (effective fT of Q1), `signoff/lna_capbank.toml` (fine LSB), `signoff/lna_buffer.toml` (gain into 50 ohm at 8.2 GHz, 0.815 at worst against 0.80), `signoff/lna_bias.toml` (iref pin headroom, 0.77 V at worst against 0.25 V), `signoff/cal_detector.toml` (slope at 8.2 GHz, 21.1 mV/dB at worst against 15 mV/dB), `signoff/cal_sample_hold.toml` (hold error at env 0.15 V, 0.19 mV at worst against 0.5 mV) and `signoff/cal_comparator.toml` (designed threshold at env 0.15 V, 4.20 to 4.40 mV against 3 to 6 mV). Three planted faults are caught in that run (a mistyped C_in by s11_high, code0 and code1 swapped at the bank by model_high, and a best code not updated on a win by logic_bench), and a layout fault by the LVS of lna_capbank.
 
-Open items of the design stand in `signoff/pending`: the comparator's threshold floor at ff_hot, the CPU time of a calibrate run (292 to 436 s in the high band against 240 s, after three attempts), and the low band's trim range, which the dual mode's bank widens. doc/cpu.md gives the CPU of every bench in that run against the 12,000 s budget of CI.
+Open items of the design stand in `signoff/pending`: the CPU time of a calibrate run (328 to 511 s in the high band against 240 s with the whole IP drawn, after three attempts) and the low band's trim range, which the dual mode's bank widens. doc/cpu.md gives the CPU of every bench in that run against the 12,000 s budget of CI.
 
 ## Ports
 
@@ -72,7 +72,7 @@ After reset and after each settled change of `band`, busy rises and the search h
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models (d_cosim), Icarus Verilog 13, KLayout 0.30 for the layout scripts, Magic and netgen for signoff's LVS and extraction, GNU make, Python 3 with venv, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` is signed off, and an open item is listed in `signoff/pending`.
 
-To set up and run the sign-off of every configuration in signoff/ (about 20 minutes and 8,700 s of CPU on 8 cores):
+To set up and run the sign-off of every configuration in signoff/ (about 23 minutes and 9,800 s of CPU on 8 cores):
 
     make signoff
 

@@ -6,6 +6,42 @@ CI runs `.ci/run` in a fresh clone on 8 cores. Its budget is CPU time: at most 1
 
 .ci/run prints the CPU of each of its steps (the package install, the build, `make test` and each `signoff run`) and, at its end, its wall time and its whole CPU time, both read from the kernel's count for its finished children. Every ngspice bench prints cpu_s, the CPU time of its own ngspice process (benches/cpu_time.sh), and the model, logic and flow benches print the CPU of their own process and the tools that it ran. `make cpu-table CPU_RUN=FOLDER CPU_BEFORE=FOLDER` tabulates every run of a signoff output folder by bench and corner (benches/cpu_table.py), with an earlier run's totals in a last column. The difference between a configuration's CPU in .ci/run and its benches' sum is extraction, DRC and LVS, the post scripts and signoff itself.
 
+## The calibration blocks drawn
+
+The fresh-clone run of .ci/run on commit ebf4e8d (2026-12-24, 07:53 to 08:16 UTC, alone on the machine, HOME unset) drew cal_sample_hold and cal_comparator and simulated them, and the kit's standard cells of the pin buffers, from their extracted layouts in every bench. Every configuration ended in SIGNOFF PASS, and uwb_lna met 41 of 41 rows and caught 3 of 3 planted faults. Before is the run of 7e6320f above.
+
+| Step of .ci/run | CPU before | CPU after |
+|---|---|---|
+| Package install, build and `make test` | 38 | 42 |
+| Configurations of the drawn blocks (seven after, five before) | 178 | 276 |
+| uwb_lna configuration | 8,524 | 9,501 |
+| Whole run, CPU | 8,740 | 9,820 |
+| Whole run, wall time | 1230 | 1383 |
+
+| Bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | Samples | Total | Before |
+|---|---|---|---|---|---|---|---|---|
+| calibrate_high | 352 | 337 | 511 | 328 | 479 | 5, 385 mean | 3934 | 3580 |
+| calibrate_low | 205 | 191 | 306 | 214 | 321 | 5, 205 mean | 2261 | 2067 |
+| blk_detector | 116 | 119 | 136 | 108 | 121 |  | 600 | 441 |
+| twotone | 134 | 84 | 95 | 124 | 143 |  | 580 | 646 |
+| blk_comparator | 106 | 96 | 105 | 100 | 111 |  | 518 | 322 |
+| blk_comparator_spread |  |  |  |  |  | 16, 26 mean | 415 | 272 |
+| blk_bias_step | 45 | 46 | 46 | 48 | 52 |  | 236 | 280 |
+| blk_cosim | 47 | 40 | 44 | 42 | 46 |  | 220 | 168 |
+| model | 16 | 26 | 45 | 28 | 19 |  | 133 | 143 |
+| blk_sample_hold | 22 | 21 | 21 | 21 | 23 |  | 107 | 77 |
+| rf_low | 18 | 19 | 19 | 29 | 21 |  | 106 | 109 |
+| flow | 89 |  |  |  |  |  | 89 | 96 |
+| rf_high | 10 | 10 | 10 | 20 | 16 |  | 66 | 65 |
+| blk_bias | 1 | 1 | 1 | 1 | 1 |  | 5 | 4 |
+| logic | 1 |  |  |  |  |  | 1 | 2 |
+| coupling | 0 | 0 | 0 | 0 | 0 |  | 0 | not run |
+| All benches |  |  |  |  |  |  | 9270 | 8273 |
+
+faults: model 125 s, rf_high 62 s, logic 1 s, 188 s in all
+
+The estimate written before the two blocks were drawn was about 9,700 s, against 9,820 s measured. The benches that hold the comparator grew by more than the estimate: calibrate_high by 354 s, calibrate_low by 194 s, blk_detector by 159 s, blk_comparator by 196 s and blk_comparator_spread by 143 s. The extracted comparator has 87 devices (75 MOS fingers, 6 MIMs and 6 rppd segments) against 48 instances on the schematic, because the pair keeps 10 um fingers and the drawn block adds the reset delay and the balance driver. blk_bias_step and twotone ran faster than in the earlier run, which holds neither block, so part of each difference is the load of the machine.
+
 ## Few fingers and shorter benches
 
 The two fresh-clone runs of .ci/run below were made on 2026-12-24 with HOME unset and shared/ beside the clone, each alone on the machine. Before is commit 5729932 (04:07 to 04:35 UTC), with this step's .ci/run put in its place so that it prints its CPU. After is commit 7e6320f (04:39 to 05:00 UTC). Both ended in SIGNOFF PASS for every configuration, and uwb_lna met 37 of 37 rows and caught 3 of 3 planted faults in both. A third fresh-clone run, of commit 9794c96 (05:15 to 05:35 UTC), which adds the detector bench's seed of the bias loop and changes only documents otherwise, took 8,800 s of CPU and 1228 s of wall time and gave the same values.csv as 7e6320f, row for row.
@@ -94,21 +130,28 @@ calibrate_high stays over the 4 CPU minutes of the plan at every corner (292 to 
 
 ## Expected CPU of the steps still to come
 
-These are estimates at about 1 s a finger in a high-band calibrate run, 0.6 s in a low-band run, and the after run's bench costs, to be compared with the next fresh-clone run.
+These are estimates from the run of ebf4e8d (9,820 s), at about 1.5 s a device in a high-band calibrate run, which is what the drawn comparator cost, and that run's bench costs, to be compared with the next fresh-clone run.
 
 | Step | What it adds | Expected CPU |
 |---|---|---|
-| Drawn cal_comparator | Revised before drawing: the pair keeps fingers of 10 um, because 25 um fingers moved the threshold at ss_cold from 4.0 to 4.9 to 5.3 mV in a scratch run (the model's width dependence). That makes 20 pair fingers and 2 to 4 dummies in place of the pair's 2 instances, the tail's four 12 um fingers, eight devices of the reset delay and the balance MIM's driver added to the schematic, and the rest single fingers: about 75 extracted devices against 48 simulated today | +27 devices in every calibrate, comparator and sample-and-hold run |
-| Drawn cal_sample_hold | The sampling switch as two 15 um fingers, which extraction writes as two devices, and each dummy as one 15 um finger: 7 devices against 5 today | +2 devices in the same runs |
-| Both, in the benches | 20 calibrate runs at about 29 s (high band) and 17 s (low band), blk_comparator, blk_comparator_spread and blk_sample_hold about 50% more, and the coupling bench a second at each corner | about +750 s |
-| Both, their own configurations | DRC, LVS and one row at tt, ss_hot and ff_cold each, as the drawn blocks' configurations take today (16 to 92 s) | about +200 s |
-| After the calibration blocks are drawn | | about 9,700 s |
-| Dual mode's bank | The GN units at twice the band unit's width (+16 fingers), a bypass switch of about 160 um (+32), a switch for R_Q (+8), two binary notch trim units on node S (+24), and single-finger gate drivers for the new groups (+12): about 92 more fingers on the bank's 152 | about +30% in every calibrate run (+1,700 s), twotone and model about +20% (+160 s) |
+| Dual mode's bank | The GN units at twice the band unit's width (+16 fingers), a bypass switch of about 160 um (+32), a switch for R_Q (+8), two binary notch trim units on node S (+24), and single-finger gate drivers for the new groups (+12): about 92 more fingers on the bank's 152 | about +30% in every calibrate run (+1,850 s), twotone and model about +20% (+140 s) |
 | rf_dual and its planted fault | AC, S-parameters and .noise over the codes within 1 dB at the five corners, about twice rf_high, and the fault rerunning its row at every corner | about +250 s |
-| After the dual mode's first part | | about 11,850 s |
-| Dual calibration runs at tt, ss_hot and ff_cold | Three runs of the whole IP with the larger bank, about 450 s each | about +1,350 s, past the budget |
+| After the dual mode's first part | | about 12,050 s, just past the budget |
+| Dual calibration runs at tt, ss_hot and ff_cold | Three runs of the whole IP with the larger bank, about 500 s each | about +1,500 s more |
 
-The dual calibration runs will therefore need CPU found first, for example the dual hardware's RF switches drawn with no more fingers than their resistance needs, and the dual calibration run kept to the three corners of the plan. Rules for the blocks still to draw: every DC device (the comparator's pair, tail and clock inverters, the sample-and-hold's inverter and switch, the dual mode's gate drivers) gets the fewest fingers that its matching and the PCell allow, and the bank's RF switches keep fingers short enough for their gate resistance.
+The dual mode's first part therefore needs CPU found before or with it. The largest costs are the ten mismatch samples of the two calibrate benches (about 2,950 s) and the comparator in every bench that holds it. Candidates are the dual hardware's RF switches drawn with no more fingers than their resistance needs, fewer calibrate samples where the 1000-draw record of the model already covers the mismatch, and the dual calibration run kept to the three corners of the plan. Rules for the blocks still to draw: every DC device (the dual mode's gate drivers) gets the fewest fingers that its matching and the PCell allow, and the bank's RF switches keep fingers short enough for their gate resistance.
+
+### Expected before the calibration blocks were drawn
+
+The estimate written before drawing, against which the run of ebf4e8d is set above:
+
+| Step | What it adds | Expected CPU |
+|---|---|---|
+| Drawn cal_comparator | Revised before drawing: the pair keeps fingers of 10 um, because 25 um fingers moved the threshold at ss_cold from 4.0 to 4.9 to 5.3 mV in a scratch run (the model's width dependence). That makes 20 pair fingers and 2 to 4 dummies in place of the pair's 2 instances, the tail's four 12 um fingers, eight devices of the reset delay and the balance MIM's driver added to the schematic, and the rest single fingers: about 75 extracted devices against 48 simulated before | +27 devices in every calibrate, comparator and sample-and-hold run |
+| Drawn cal_sample_hold | The sampling switch as two 15 um fingers, which extraction writes as two devices, and each dummy as one 15 um finger: 7 devices against 5 before | +2 devices in the same runs |
+| Both, in the benches | 20 calibrate runs at about 29 s (high band) and 17 s (low band), blk_comparator, blk_comparator_spread and blk_sample_hold about 50% more, and the coupling bench a second at each corner | about +750 s |
+| Both, their own configurations | DRC, LVS and one row at tt, ss_hot and ff_cold each | about +200 s |
+| After the calibration blocks are drawn | | about 9,700 s |
 
 ## Earlier steps
 

@@ -47,11 +47,9 @@ After a change of `band`, the search starts again from step 2: busy rises, the b
 
 ## Results
 
-Every figure below comes from the fresh-clone run of `.ci/run` on commit 7e6320f (2026-12-24, 04:39 to 05:00 UTC, 1230 s on 8 cores), in which every configuration in signoff/ ended in SIGNOFF PASS. The slack rows come from the same run; the flow's figures did not change from the earlier runs. The Source column says what was simulated:
+Every figure below comes from the fresh-clone run of `.ci/run` on commit ebf4e8d (2026-12-24, 07:53 to 08:16 UTC, 1383 s on 8 cores), in which every configuration in signoff/ ended in SIGNOFF PASS. The slack rows come from the same run; the flow's figures did not change from the earlier runs. The Source column says what was simulated:
 
-- *Extracted*: the whole signal path on transistors, with lna_cascode, lna_capbank, lna_buffer, lna_bias and cal_detector simulated from their extracted layouts (capacitance only). The coils are the project's lumped models.
-- *Extracted, calibration schematic*: the whole IP on transistors, with the five drawn blocks extracted and cal_sample_hold and cal_comparator as schematics with estimated wire loads. signoff labels these rows "met on the schematic".
-- *Schematic*: a block bench whose blocks are all schematics.
+- *Extracted*: transistors with every block that the bench holds simulated from its extracted layout (capacitance only). All seven blocks are drawn (lna_cascode, lna_capbank, lna_buffer, lna_bias, cal_detector, cal_sample_hold, cal_comparator), and the kit's standard cells of the pin buffers are extracted from the kit's own layouts. The coils are the project's lumped models.
 - *Model*: the real-number model of model/uwb_lna_model.sv, with parameters from block simulations at the same corner.
 - *RTL* and *routed*: peak_search in Icarus, and peak_search through the OpenROAD flow.
 
@@ -70,19 +68,19 @@ The corners are tt (1.5 V, 1.2 V, 27 C), ss_hot and ss_cold (1.425 V, 1.08 V, 12
 | S11, highest in band | 3.25 to 5.6 GHz | -10.39 dB | -8.98 dB | ff_hot | at most -6 dB | extracted |
 | Stability factor mu, lowest | 0.1 to 20 GHz, both bands | 1.015 | 1.0095 (at 0.1 GHz) | ff_cold | at least 1 | extracted |
 | IIP3 | 8.15 and 8.25 GHz, -30 dBm each | -7.47 dBm | -9.95 dBm | ff_cold | at least -15 dBm | extracted |
-| Total power | both supplies, calibrated | 16.57 mW | | tt only | at most 24 mW | extracted, calibration schematic |
+| Total power | both supplies, calibrated | 16.57 mW | | tt only | at most 24 mW | extracted |
 
 ### Calibration
 
 | Parameter | Condition | Typical (tt) | Worst | Worst corner | Limit | Source |
 |---|---|---|---|---|---|---|
-| Gain after calibration | whole IP, 8.2 GHz tone | 17.64 dB | 15.06 dB | ss_hot | at least 12 dB | extracted, calibration schematic |
-| Calibration error | best code's gain less the kept code's, 8.2 GHz | 0 dB | 0.25 dB | ff_cold | at most 1 dB | extracted, calibration schematic |
-| Calibration error | 4.4 GHz | 0.05 dB | 0.21 dB | ff_cold | at most 1 dB | extracted, calibration schematic |
-| Calibration error under mismatch | 5 seeds at tt, 8.2 GHz and 4.4 GHz | 0 dB and 0.04 to 0.06 dB | 0 dB and 0.064 dB | tt sample 2 | at most 1 dB | extracted, calibration schematic |
-| Calibration error at reltol 1e-4 | 8.2 GHz at ss_hot, 4.4 GHz at ff_cold | | 0 dB and 0.27 dB | | at most 1 dB | extracted, calibration schematic (doc/records.md) |
-| Gain spread over the eight codes | 8.2 GHz and 4.4 GHz tone | 6.88 dB and 0.98 dB | | tt | | extracted, calibration schematic |
-| Search time | tone_ready rising to busy falling, 8.2 and 4.4 GHz | 370 and 330 ns | | | at most 41 cycles of the search, plus the synchroniser | extracted, calibration schematic |
+| Gain after calibration | whole IP, 8.2 GHz tone | 17.64 dB | 15.06 dB | ss_hot | at least 12 dB | extracted |
+| Calibration error | best code's gain less the kept code's, 8.2 GHz | 0 dB | 0.25 dB | ff_cold | at most 1 dB | extracted |
+| Calibration error | 4.4 GHz | 0.05 dB | 0.21 dB | ff_cold | at most 1 dB | extracted |
+| Calibration error under mismatch | 5 seeds at tt, 8.2 GHz and 4.4 GHz | 0 dB and 0.04 to 0.06 dB | 0 dB and 0.064 dB | tt sample 2 | at most 1 dB | extracted |
+| Calibration error at reltol 1e-4 | 8.2 GHz at ss_hot, 4.4 GHz at ff_cold | | 0 dB and 0.27 dB | | at most 1 dB | extracted (doc/records.md) |
+| Gain spread over the eight codes | 8.2 GHz and 4.4 GHz tone | 6.88 dB and 0.98 dB | | tt | | extracted |
+| Search time | tone_ready rising to busy falling, 8.2 and 4.4 GHz | 370 and 330 ns | | | at most 41 cycles of the search, plus the synchroniser | extracted |
 | Calibration loss over 1 dB | 1000 draws of comparator offset and bank mismatch at each corner and band | 0% | 0%, worst loss 0.16 dB | ss_cold, low band | | model and RTL (doc/records.md) |
 
 ### Model and logic
@@ -104,10 +102,13 @@ The corners are tt (1.5 V, 1.2 V, 27 C), ss_hot and ss_cold (1.425 V, 1.08 V, 12
 | iref pin below vcc | 100 uA from a PMOS mirror on vcc | 0.53 V | ss_cold | at least 0.25 V | extracted |
 | Bias start-up | iref at full value to vb_sink and the cascode current within 1% | 55 ns | ss_cold | at most 250 ns | extracted |
 | Reference loop overshoot | 10 uA step of iref, 2 fF, 1 pF and 10 pF at the pin | 5.3% | ss_cold | at most 20% | extracted |
-| Detector settling to 1 mV at the comparator's gate | 1 dB or 3 dB step of the 8.2 and 4.4 GHz tone | 11.8 and 12.3 ns | ss_hot | at most 14 ns | extracted detector and bias, comparator and sample-and-hold schematic |
-| Comparator threshold sigma | env 0.15 V, 16 seeds at tt | 0.64 mV | tt | at most 0.666 mV | schematic |
-| Hold error | pedestal and droop over 210 ns, env 0.15 to 0.50 V | 0.43 mV | ss_cold | at most 0.5 mV | schematic |
-| env levels without a win | 0.15 to 0.50 V | 0 | | 0 | schematic |
+| Detector settling to 1 mV at the comparator's gate | 1 dB or 3 dB step of the 8.2 and 4.4 GHz tone | 11.8 and 12.3 ns | ss_hot | at most 14 ns | extracted |
+| Comparator designed threshold | env 0.15 to 0.50 V | 4.04 to 4.48 mV | ss_cold and ff_hot | 3 to 6 mV | extracted |
+| Comparator threshold sigma | env 0.15 V, 16 seeds at tt | 0.37 mV | tt | at most 0.666 mV | extracted |
+| Hold error | pedestal and droop over 210 ns, env 0.15 to 0.50 V | 0.42 mV | ff_hot | at most 0.5 mV | extracted |
+| env levels without a win | 0.15 to 0.50 V | 0 | | 0 | extracted |
+| Coupling difference onto the comparator's gate nodes | every other net against its mirror partner | 0.056 fF | | at most 0.1 fF | extracted |
+| Coupling difference onto held and env | every other net, env's ground coupling with cal_detector's | 0.034 fF | | at most 0.1 fF | extracted |
 
 ### Voltages on the thin-oxide devices
 
@@ -159,8 +160,9 @@ The model's gain against frequency for every code and corner is in doc/records.m
 ## Limitations
 
 - The low band's best code sits only one code inside its range at the slow and fast corners (doc/records.md), and the search keeps code 0 in most mismatch draws at ss_hot.
-- A calibrate run of the whole IP takes 169 to 436 s of CPU in ngspice with KLU (CI run named above), depending on the band and the corner, against the design's cap of 240 s. Each run stops 15 ns (high band) or 25 ns (low band) after busy falls, so the calibrated gain is read in the two windows of 41 tone periods just before that (doc/cpu.md).
+- A calibrate run of the whole IP takes 191 to 511 s of CPU in ngspice with KLU (CI run named above), depending on the band and the corner, against the design's cap of 240 s. Each run stops 15 ns (high band) or 25 ns (low band) after busy falls, so the calibrated gain is read in the two windows of 41 tone periods just before that (doc/cpu.md).
 - The calibrate runs use relaxed tolerances (reltol 2e-3). Against reltol 1e-4 they misread a code's env by up to 4 mV, and at ss_hot the relaxed run keeps code 1 (0.15 dB below the best) where the tight run keeps code 2 (doc/records.md).
 - NF is from .noise, which ngspice computes for the linearised circuit. The noise of the switching calibration blocks is not included, and they are idle once calibration has ended.
 - The model holds the transconductance and the buffer gain at their band-centre values, so its gain away from 8.2 and 4.4 GHz shows the tank's shape only.
 - The coils are lumped models (Q = 15 at 6 GHz) outside the drawn core.
+- The comparator's slowest decision, the first win of a ramp at ss_cold, takes 9.2 ns of its 10 ns compare on the extracted block (doc/crossings.md). A level closer to the threshold than the ramp's 0.2 mV step can take longer, and the output latch then keeps the result of the previous compare.

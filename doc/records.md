@@ -43,7 +43,7 @@ The peak search runs in Icarus on the gain model and the front-end models of the
 
 | Draw | Sigma | Source |
 |---|---|---|
-| Comparator offset | 0.64 mV | row comparator_spread, blk_comparator with 16 seeds at tt, env 0.15 V, the level with the widest spread |
+| Comparator offset | 0.64 mV | row comparator_spread, blk_comparator with 16 seeds at tt, env 0.15 V, the level with the widest spread, on the schematic comparator; the drawn comparator gives 0.37 mV, and the record was not rerun with it |
 | MIM error of one bank unit | 0.11% | `signoff sim signoff/uwb_lna.toml blk_capbank --corner tt --samples 16` (2026-12-23), spread of net_bit0_high_ff, net_bit1_high_ff, net_bit2_high_ff and net_band_ff over the samples, each scaled to one unit |
 
 Bit k holds 2^k units and the band branch eight, so a branch's error has the unit sigma over the square root of its unit count. The offset was measured at tt only and is used at every corner.
@@ -86,45 +86,45 @@ The model's best code sits at least one code inside each end at every corner and
 
 ## Calibration at tight tolerances
 
-The calibrate benches of CI run at reltol 2e-3 to keep their CPU down. `make records-tight` reruns calibrate_high at ss_hot and calibrate_low at ff_cold at reltol 1e-4 through records/uwb_lna_records.toml, and benches/tight_record.py sets each beside the same bench of a whole signoff run. The relaxed column below comes from the fresh-clone CI run of commit f49588b (2026-12-24), and the tight runs from `make records-tight` on the same design (2026-12-23 and 2026-12-24, KLU in both).
+The calibrate benches of CI run at reltol 2e-3 to keep their CPU down. `make records-tight` reruns calibrate_high at ss_hot and calibrate_low at ff_cold at reltol 1e-4 through records/uwb_lna_records.toml, and benches/tight_record.py sets each beside the same bench of a whole signoff run. The relaxed column below comes from the fresh-clone CI run of commit ebf4e8d (2026-12-24), with all seven blocks drawn and extracted, and the tight runs from the two `signoff sim` runs of `make records-tight` on the same netlists (2026-12-24, KLU in both), set beside it by benches/tight_record.py.
 
 | High band, ss_hot | reltol 2e-3 | reltol 1e-4 |
 |---|---|---|
 | Calibrated code | 1 | 2 |
 | Best code | 2 | 2 |
 | Error, dB | 0.147 | 0.000 |
-| CPU, s | 381 | 1268 |
-| env step between the two best codes, mV | 4.39 | 7.24 |
-| Code 0: gain, dB / env, V | 13.50 / 0.3052 | 13.38 / 0.3031 |
-| Code 1: gain, dB / env, V | 15.04 / 0.3378 | 14.95 / 0.3360 |
-| Code 2: gain, dB / env, V | 15.19 / 0.3422 | 15.23 / 0.3432 |
-| Code 3: gain, dB / env, V | 13.82 / 0.3132 | 13.98 / 0.3170 |
-| Code 4: gain, dB / env, V | 11.86 / 0.2759 | 12.07 / 0.2798 |
-| Code 5: gain, dB / env, V | 9.98 / 0.2461 | 10.20 / 0.2494 |
-| Code 6: gain, dB / env, V | 8.30 / 0.2247 | 8.50 / 0.2272 |
-| Code 7: gain, dB / env, V | 6.83 / 0.2097 | 7.02 / 0.2116 |
+| CPU, s | 337 | 1173 |
+| env step between the two best codes, mV | 4.52 | 7.27 |
+| Code 0: gain, dB / env, V | 13.51 / 0.3032 | 13.39 / 0.3011 |
+| Code 1: gain, dB / env, V | 15.05 / 0.3359 | 14.96 / 0.3340 |
+| Code 2: gain, dB / env, V | 15.20 / 0.3404 | 15.24 / 0.3412 |
+| Code 3: gain, dB / env, V | 13.83 / 0.3114 | 13.99 / 0.3151 |
+| Code 4: gain, dB / env, V | 11.87 / 0.2739 | 12.08 / 0.2779 |
+| Code 5: gain, dB / env, V | 9.99 / 0.2442 | 10.21 / 0.2475 |
+| Code 6: gain, dB / env, V | 8.31 / 0.2228 | 8.51 / 0.2253 |
+| Code 7: gain, dB / env, V | 6.84 / 0.2077 | 7.03 / 0.2097 |
 
 
-Largest change at the tight tolerance: 0.213 dB of a code's gain, 3.99 mV of a code's env, 2.85 mV of the env step between the two best codes, at 3.3 times the CPU.
+Largest change at the tight tolerance: 0.213 dB of a code's gain, 3.99 mV of a code's env, 2.75 mV of the env step between the two best codes, at 3.5 times the CPU.
 
 | Low band, ff_cold | reltol 2e-3 | reltol 1e-4 |
 |---|---|---|
 | Calibrated code | 4 | 4 |
 | Best code | 6 | 6 |
 | Error, dB | 0.209 | 0.269 |
-| CPU, s | 400 | 859 |
-| env step between the two best codes, mV | 0.72 | 0.53 |
-| Code 0: gain, dB / env, V | 17.80 / 0.4342 | 17.70 / 0.4318 |
-| Code 1: gain, dB / env, V | 18.29 / 0.4439 | 18.19 / 0.4418 |
-| Code 2: gain, dB / env, V | 18.72 / 0.4518 | 18.64 / 0.4501 |
-| Code 3: gain, dB / env, V | 19.09 / 0.4579 | 19.02 / 0.4565 |
-| Code 4: gain, dB / env, V | 19.37 / 0.4625 | 19.32 / 0.4614 |
-| Code 5: gain, dB / env, V | 19.53 / 0.4646 | 19.51 / 0.4639 |
-| Code 6: gain, dB / env, V | 19.58 / 0.4653 | 19.59 / 0.4650 |
-| Code 7: gain, dB / env, V | 19.49 / 0.4643 | 19.53 / 0.4645 |
+| CPU, s | 321 | 694 |
+| env step between the two best codes, mV | 0.72 | 0.50 |
+| Code 0: gain, dB / env, V | 17.81 / 0.4336 | 17.71 / 0.4312 |
+| Code 1: gain, dB / env, V | 18.30 / 0.4434 | 18.20 / 0.4413 |
+| Code 2: gain, dB / env, V | 18.73 / 0.4513 | 18.65 / 0.4495 |
+| Code 3: gain, dB / env, V | 19.10 / 0.4574 | 19.03 / 0.4560 |
+| Code 4: gain, dB / env, V | 19.38 / 0.4619 | 19.33 / 0.4608 |
+| Code 5: gain, dB / env, V | 19.54 / 0.4641 | 19.52 / 0.4633 |
+| Code 6: gain, dB / env, V | 19.59 / 0.4648 | 19.59 / 0.4645 |
+| Code 7: gain, dB / env, V | 19.50 / 0.4639 | 19.54 / 0.4640 |
 
 
-Largest change at the tight tolerance: 0.101 dB of a code's gain, 2.39 mV of a code's env, 0.20 mV of the env step between the two best codes, at 2.1 times the CPU.
+Largest change at the tight tolerance: 0.101 dB of a code's gain, 2.40 mV of a code's env, 0.22 mV of the env step between the two best codes, at 2.2 times the CPU.
 
-At ss_hot the relaxed run reads the env step between codes 2 and 1 as 4.4 mV where the tight run gives 7.2 mV, and it keeps code 1 (0.15 dB below the best) where the tight run keeps code 2. Every code's env moves by up to 4.0 mV and its gain by up to 0.21 dB. At ff_cold the two runs keep the same code, and the step between the two best codes moves by only 0.2 mV. The threshold budget therefore claims no term finer than about 3 mV from a relaxed run (netlist/tank_budget.md). The terms of 0.5 mV (pedestal, droop, kickback) come from the block benches of the sample-and-hold and the comparator, which run at reltol 1e-4. The calibration rows of CI pass with at least 0.7 dB to spare, more than the 0.15 dB that the tolerance moved the error here.
+At ss_hot the relaxed run reads the env step between codes 2 and 1 as 4.5 mV where the tight run gives 7.3 mV, and it keeps code 1 (0.15 dB below the best) where the tight run keeps code 2. Every code's env moves by up to 4.0 mV and its gain by up to 0.21 dB. At ff_cold the two runs keep the same code, and the step between the two best codes moves by only 0.2 mV. Against the same record made before the calibration blocks were drawn, every code's gain moved by at most 0.01 dB and the kept codes are the same, while each code's env sits up to 2 mV lower in the high band and 0.6 mV lower in the low band. The threshold budget therefore claims no term finer than about 3 mV from a relaxed run (netlist/tank_budget.md). The terms of 0.5 mV (pedestal, droop, kickback) come from the block benches of the sample-and-hold and the comparator, which run at reltol 1e-4. The calibration rows of CI pass with at least 0.7 dB to spare, more than the 0.15 dB that the tolerance moved the error here.
 

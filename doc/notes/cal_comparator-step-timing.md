@@ -51,3 +51,5 @@ The drawn comparator read 4.5 to 4.8 mV at the five corners and 3.9 to 5.0 mV at
 | Effective threshold | 2.18 to 6.32 mV |
 
 The sigma fell from 0.541 mV on the schematic, where each side of the pair is one instance of 20 fingers, to 0.379 mV with the 20 extracted fingers a side. The slowest decision, the first win at ss_cold and slow_cold, now takes 9.2 ns of the 10 ns compare, against 7.9 ns on the schematic.
+
+In the fresh-clone CI run of ebf4e8d the rows comparator_threshold_low and comparator_threshold_high read 4.04 to 4.48 mV over the five corners, and comparator_spread 0.374 mV.
