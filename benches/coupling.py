@@ -104,7 +104,7 @@ def node_differences(table, first, second, mirror):
 def check_nodes(cells, cell, nodes):
     if cell not in cells:
         raise NetlistError(f"{cell} is not in the netlist")
-    pins, capacitors = cells[cell]
+    capacitors = cells[cell][1]
     if not capacitors:
         raise NetlistError(f"{cell} carries no capacitors; it is not an extracted netlist")
     table = coupling(capacitors)

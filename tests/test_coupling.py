@@ -50,10 +50,11 @@ def test_garbled_value_fails(tmp_path):
 
 
 def test_schematic_without_parasitics_fails(tmp_path):
-    text = "\n".join(line for line in CASE.read_text().splitlines()
-                     if not (line.startswith("C") and "gp" in line or line.startswith("C") and "gn" in line))
+    text = CASE.read_text()
+    start, end = text.index(".subckt cal_comparator"), text.index(".ends cal_comparator")
+    comparator = "\n".join(line for line in text[start:end].splitlines() if not line.startswith("C"))
     with pytest.raises(coupling.NetlistError):
-        figures_of(text.replace("C6 inp gnd 1.0f\nC7 inn gnd 1.0f\n", ""), tmp_path)
+        figures_of(text[:start] + comparator + "\n" + text[end:], tmp_path)
 
 
 def test_missing_block_fails(tmp_path):
