@@ -40,6 +40,8 @@ The fresh-clone run of .ci/run on commit ebf4e8d (2026-12-24, 07:53 to 08:16 UTC
 
 faults: model 125 s, rf_high 62 s, logic 1 s, 188 s in all
 
+A second fresh-clone run, of commit 81be6b8 (09:18 to 09:45 UTC), which changes only a test and an unused name in benches/coupling.py beside the documents, was also green and gave the same values.csv as ebf4e8d, row for row. It took 11,497 s of CPU and 1612 s of wall time. Every bench took 10 to 35% more CPU than in the run of ebf4e8d, blk_bias_step (236 against 318 s) and twotone (580 against 671 s) as much as the calibrate benches, although no circuit they hold had changed. So the same work can cost about 17% more CPU from one run to the next on this machine, and the run of 81be6b8 left only 503 s of the budget.
+
 The estimate written before the two blocks were drawn was about 9,700 s, against 9,820 s measured. The benches that hold the comparator grew by more than the estimate: calibrate_high by 354 s, calibrate_low by 194 s, blk_detector by 159 s, blk_comparator by 196 s and blk_comparator_spread by 143 s. The extracted comparator has 87 devices (75 MOS fingers, 6 MIMs and 6 rppd segments) against 48 instances on the schematic, because the pair keeps 10 um fingers and the drawn block adds the reset delay and the balance driver. blk_bias_step and twotone ran faster than in the earlier run, which holds neither block, so part of each difference is the load of the machine.
 
 ## Few fingers and shorter benches
@@ -136,7 +138,7 @@ These are estimates from the run of ebf4e8d (9,820 s), at about 1.5 s a device i
 |---|---|---|
 | Dual mode's bank | The GN units at twice the band unit's width (+16 fingers), a bypass switch of about 160 um (+32), a switch for R_Q (+8), two binary notch trim units on node S (+24), and single-finger gate drivers for the new groups (+12): about 92 more fingers on the bank's 152 | about +30% in every calibrate run (+1,850 s), twotone and model about +20% (+140 s) |
 | rf_dual and its planted fault | AC, S-parameters and .noise over the codes within 1 dB at the five corners, about twice rf_high, and the fault rerunning its row at every corner | about +250 s |
-| After the dual mode's first part | | about 12,050 s, just past the budget |
+| After the dual mode's first part | | about 12,050 s, just past the budget, and about 14,000 s at the 17% slower CPU of the run of 81be6b8 |
 | Dual calibration runs at tt, ss_hot and ff_cold | Three runs of the whole IP with the larger bank, about 500 s each | about +1,500 s more |
 
 The dual mode's first part therefore needs CPU found before or with it. The largest costs are the ten mismatch samples of the two calibrate benches (about 2,950 s) and the comparator in every bench that holds it. Candidates are the dual hardware's RF switches drawn with no more fingers than their resistance needs, fewer calibrate samples where the 1000-draw record of the model already covers the mismatch, and the dual calibration run kept to the three corners of the plan. Rules for the blocks still to draw: every DC device (the dual mode's gate drivers) gets the fewest fingers that its matching and the PCell allow, and the bank's RF switches keep fingers short enough for their gate resistance.
