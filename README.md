@@ -72,7 +72,7 @@ After reset and after each settled change of `band`, busy rises and the search h
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models (d_cosim), Icarus Verilog 13, KLayout 0.30 for the layout scripts, Magic and netgen for signoff's LVS and extraction, GNU make, Python 3 with venv, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` is signed off, and an open item is listed in `signoff/pending`.
 
-To set up and run the sign-off of every configuration in signoff/ (about 23 minutes and 9,800 s of CPU on 8 cores):
+To set up and run the sign-off of every configuration in signoff/ (23 to 27 minutes and 9,800 to 11,500 s of CPU on 8 cores in the two fresh-clone runs of doc/cpu.md):
 
     make signoff
 
