@@ -42,6 +42,8 @@ faults: model 125 s, rf_high 62 s, logic 1 s, 188 s in all
 
 A second fresh-clone run, of commit 81be6b8 (09:18 to 09:45 UTC), which changes only a test and an unused name in benches/coupling.py beside the documents, was also green and gave the same values.csv as ebf4e8d, row for row. It took 11,497 s of CPU and 1612 s of wall time. Every bench took 12 to 35% more CPU than in the run of ebf4e8d, blk_bias_step (236 against 318 s) and twotone (580 against 671 s) as much as the calibrate benches, although no circuit they hold had changed. So the same work can cost about 17% more CPU from one run to the next on this machine, and the run of 81be6b8 left only 503 s of the budget.
 
+A third fresh-clone run, of commit 2136f27 (2026-12-24, 14:42 to 15:09 UTC, HOME unset), changes only documents after 81be6b8. It was green, with 3 of 3 planted faults caught, and took 11,231 s of CPU (10,865 s in the uwb_lna configuration, 10,555 s in its benches) and 1600 s of wall time, 769 s under the budget. Other work shared the machine during part of this run: a layout run of lna_capbank with its DRC and LVS, and two single-corner `signoff sim` runs. calibrate_high took 368 to 562 s a run (4,336 s in all) and calibrate_low 203 to 341 s (2,555 s).
+
 The estimate written before the two blocks were drawn was about 9,700 s, against 9,820 s measured. The benches that hold the comparator grew by more than the estimate: calibrate_high by 354 s, calibrate_low by 194 s, blk_detector by 159 s, blk_comparator by 196 s and blk_comparator_spread by 143 s. The extracted comparator has 87 devices (75 MOS fingers, 6 MIMs and 6 rppd segments) against 48 instances on the schematic, because the pair keeps 10 um fingers and the drawn block adds the reset delay and the balance driver. blk_bias_step and twotone ran faster than in the earlier run, which holds neither block, so part of each difference is the load of the machine.
 
 ## Few fingers and shorter benches
